@@ -1,0 +1,40 @@
+CELLS := fcg postamp buffer dcloop bias core arcrx
+BENCHES := ac noise dc compression prbs loop startup
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+PYTHON ?= python3
+export PDK ?= ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+.PHONY: all netlist benches test check clean
+.DELETE_ON_ERROR:
+
+all: netlist benches
+
+netlist: $(NETLISTS)
+
+# only the cell's own subcircuit is kept; the cells below it come from their own netlists
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o build/netlist -N $*.full.spice $< >build/netlist/$*.log 2>&1
+	sed '/^\* expanding/,$$d' build/netlist/$*.full.spice >$@
+	grep -q '^\.subckt $* ' $@
+	! grep -q 'IS MISSING' $@
+
+benches: netlist
+	@for bench in $(BENCHES); do \
+		echo "== $$bench"; \
+		signoff sim signoff/arcrx.toml $$bench --corner tt || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlist test
+	@status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build spec

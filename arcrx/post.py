@@ -1,0 +1,142 @@
+"""Figures of each bench from the files that its deck wrote: python3 -m arcrx.post BENCH [FOLDER].
+
+FOLDER defaults to $SIGNOFF_DIR. Each figure is printed as 'name = value'.
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from arcrx import measure, patterns
+from arcrx.measure import MeasureError
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
+
+
+def complex_columns(path, count):
+    """Frequency and count complex series of an .ac wrdata file."""
+    table = measure.read_table(path, 1 + 2 * count)
+    return table[0], [table[1 + 2 * k] + 1j * table[2 + 2 * k] for k in range(count)]
+
+
+def real_columns(path, count):
+    """Time and count real series of a .tran wrdata file."""
+    table = measure.read_table(path, 1 + count)
+    return table[0], list(table[1:])
+
+
+def ac(folder):
+    frequency, (high, low, replica_high, replica_low, current, fcg, fcg_diff, pa_diff) = complex_columns(folder / "ac.dat", 8)
+    figures = {}
+    for name, response in (("high", high), ("low", low)):
+        edge, _ = measure.bandwidth(frequency, response)
+        figures[f"zt_{name}_dbohm"] = measure.db(measure.magnitude_at(frequency, response, 100e6))
+        figures[f"bw_{name}_ghz"] = edge / 1e9
+        figures[f"flatness_{name}_db"] = measure.db(measure.magnitude_at(frequency, response, 100e6)) - measure.db(
+            measure.magnitude_at(frequency, response, 1e9))
+    figures["peaking_db"] = max(measure.bandwidth(frequency, response)[1] for response in (high, low, replica_high, replica_low))
+    figures["bw_replica_high_ghz"] = measure.bandwidth(frequency, replica_high)[0] / 1e9
+    figures["bw_replica_low_ghz"] = measure.bandwidth(frequency, replica_low)[0] / 1e9
+    figures["flatness_fcg_high_db"] = measure.db(abs(np.interp(100e6, frequency, np.abs(fcg / current)))) - measure.db(
+        abs(np.interp(1e9, frequency, np.abs(fcg / current))))
+    at = int(np.argmin(np.abs(frequency - 100e6)))
+    figures["gain_fcg_ohm"] = abs(fcg[at] / current[at])
+    figures["gain_postamp"] = abs(pa_diff[at] / fcg_diff[at])
+    figures["gain_buffer"] = abs(high[at] / pa_diff[at])
+    figures["m1_share"] = figures["gain_fcg_ohm"] / printed(folder, "r1_ohm")
+    return figures
+
+
+def noise(folder):
+    frequency, (density,) = real_columns(folder / "noise.dat", 1)
+    return {"noise_avg_pa": measure.band_noise(frequency, density) * 1e12,
+            "noise_100m_pa": float(np.interp(100e6, frequency, density)) * 1e12}
+
+
+def amplitude_of(path):
+    match = re.fullmatch(r"compression_([0-9.]+)([fpnumk]?)", path.name)
+    if not match:
+        raise MeasureError(f"{path.name} does not name an amplitude")
+    return float(match[1]) * SCALES[match[2]]
+
+
+def compression(folder, count=8, cycles=3):
+    files = sorted(folder.glob("compression_*"), key=amplitude_of)
+    if len(files) != count:
+        raise MeasureError(f"{count} compression records are needed and {len(files)} were found in {folder}")
+    inputs, outputs, control = [], [], []
+    for path in files:
+        time, (differential, ctrl) = real_columns(path, 2)
+        inputs.append(amplitude_of(path))
+        outputs.append(measure.fundamental(time, differential, 1e9, cycles))
+        control.append(ctrl[-1])
+    return {"p1db_low_ma": measure.compression_point(inputs, outputs) * 1e3,
+            "gain_low_small_ohm": outputs[0] / (inputs[0] / 2),
+            "ctrl_largest_v": control[-1]}
+
+
+def prbs(folder):
+    time, (high, low) = real_columns(folder / "prbs.dat", 2)
+    bits = measure.prbs7(patterns.BITS)
+    opening_high, errors_high, swing_high = measure.eye(time, high, bits, patterns.PERIOD, patterns.START)
+    opening_low, errors_low, swing_low = measure.eye(time, low, bits, patterns.PERIOD, patterns.START)
+    return {"eye_high_pct": opening_high, "eye_low_pct": opening_low, "swing_high_mv": swing_high * 1e3,
+            "swing_low_mv": swing_low * 1e3, "bit_errors": errors_high + errors_low}
+
+
+def loop(folder):
+    frequency, returns = complex_columns(folder / "loop.dat", 4)
+    margins = [measure.phase_margin(frequency, series) for series in returns]
+    figures = {f"phase_margin_{name}_deg": margin for name, margin in zip(("high_zero", "high_full", "low_zero", "low_full"), margins)}
+    figures["phase_margin_deg"] = min(margins)
+    return figures
+
+
+def printed(folder, name):
+    """A value that the deck printed in its log as 'name = value'."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log} does not exist")
+    found = re.findall(rf"(?m)^{name} = (\S+)", log.read_text())
+    if not found:
+        raise MeasureError(f"{log} has no line '{name} = value'")
+    return float(found[-1])
+
+
+def startup(folder):
+    time, (differential, control, supply) = real_columns(folder / "startup.dat", 3)
+    operating = printed(folder, "operating_ma")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        raise MeasureError("SIGNOFF_VDD is not set, so the ctrl window is unknown")
+    settle = measure.settling_time(time, differential, control, supply, operating, (0.25, vdd - 0.3))
+    return {"settle_us": settle * 1e6}
+
+
+BENCHES = {"ac": ac, "noise": noise, "compression": compression, "prbs": prbs, "loop": loop, "startup": startup}
+
+
+def main(arguments):
+    if not arguments or arguments[0] not in BENCHES or len(arguments) > 2:
+        print(f"usage: python3 -m arcrx.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        print("error: no run folder: give one or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"error: {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

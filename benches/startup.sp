@@ -1,0 +1,24 @@
+arcrx startup: supply ramp from zero in 1 us at 250 uA, high range
+
+.include channel.inc
+
+vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+vload vload 0 {vdd}
+vsub sub! 0 0
+vpattern pattern 0 0
+
+xlane pattern outp outn 0 vdd vload lane average=250u
+
+.control
+op
+let operating_ma = -1000 * i(vdd)
+print operating_ma
+tran 5n 100u 0 20n
+let differential = v(outp) - v(outn)
+let control = v(xlane.xdut.ctrl)
+let supply_ma = -1000 * i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat differential control supply_ma
+.endc
+.end

@@ -1,0 +1,65 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {fcg.sym} 0 0 0 0 {name=xsig}
+C {lab_pin.sym} -100 -30 0 0 {name=l1 lab=in}
+C {lab_pin.sym} 100 -30 0 1 {name=l2 lab=fcg_out}
+C {lab_pin.sym} -100 -10 0 0 {name=l3 lab=ctrl}
+C {lab_pin.sym} -100 10 0 0 {name=l4 lab=vb}
+C {lab_pin.sym} -100 30 0 0 {name=l5 lab=low_range}
+C {lab_pin.sym} 0 -90 0 0 {name=l6 lab=vdd}
+C {lab_pin.sym} 0 90 0 0 {name=l7 lab=vss}
+T {signal fcg, dc sink from the loop} -80 130 0 0 0.2 0.2 {}
+C {fcg.sym} 0 300 0 0 {name=xrep}
+C {lab_pin.sym} -100 270 0 0 {name=l8 lab=ref_in}
+C {lab_pin.sym} 100 270 0 1 {name=l9 lab=fcg_rep}
+C {lab_pin.sym} -100 290 0 0 {name=l10 lab=sink_ref}
+C {lab_pin.sym} -100 310 0 0 {name=l11 lab=vb}
+C {lab_pin.sym} -100 330 0 0 {name=l12 lab=low_range}
+C {lab_pin.sym} 0 210 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 0 390 0 0 {name=l14 lab=vss}
+T {replica fcg, fixed standing sink} -80 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 300 300 0 0 {name=Rf w=0.5e-6 l=178e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 270 0 0 {name=l15 lab=fcg_rep}
+C {lab_pin.sym} 300 330 0 0 {name=l16 lab=fcg_ref}
+T {2.5 k, replica low-pass near 30 MHz} 220 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 300 0 0 {name=Cf model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 270 0 0 {name=l17 lab=fcg_ref}
+C {lab_pin.sym} 420 330 0 0 {name=l18 lab=vdd}
+T {2 pf to vdd, tracks r1} 340 430 0 0 0.2 0.2 {}
+C {postamp.sym} 700 0 0 0 {name=xpa}
+C {lab_pin.sym} 600 -20 0 0 {name=l19 lab=fcg_out}
+C {lab_pin.sym} 600 0 0 0 {name=l20 lab=fcg_ref}
+C {lab_pin.sym} 800 -20 0 1 {name=l21 lab=outp}
+C {lab_pin.sym} 800 0 0 1 {name=l22 lab=outn}
+C {lab_pin.sym} 600 20 0 0 {name=l23 lab=nb_pa}
+C {lab_pin.sym} 700 -80 0 0 {name=l24 lab=vdd}
+C {lab_pin.sym} 700 80 0 0 {name=l25 lab=vss}
+T {post-amplifier, gain 2.2} 620 130 0 0 0.2 0.2 {}
+C {capa.sym} 1000 300 0 0 {name=Cw0 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 1000 270 0 0 {name=l26 lab=in}
+C {lab_pin.sym} 1000 330 0 0 {name=l27 lab=vss}
+C {capa.sym} 1080 300 0 0 {name=Cw1 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 1080 270 0 0 {name=l28 lab=fcg_out}
+C {lab_pin.sym} 1080 330 0 0 {name=l29 lab=vss}
+C {capa.sym} 1160 300 0 0 {name=Cw2 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 1160 270 0 0 {name=l30 lab=outp}
+C {lab_pin.sym} 1160 330 0 0 {name=l31 lab=vss}
+C {capa.sym} 1240 300 0 0 {name=Cw3 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 1240 270 0 0 {name=l32 lab=outn}
+C {lab_pin.sym} 1240 330 0 0 {name=l33 lab=vss}
+T {wire-load estimates} 1000 380 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -200 0 0 {name=p34 lab=in}
+C {ipin.sym} -400 -160 0 0 {name=p35 lab=ref_in}
+C {ipin.sym} -400 -120 0 0 {name=p36 lab=ctrl}
+C {ipin.sym} -400 -80 0 0 {name=p37 lab=sink_ref}
+C {ipin.sym} -400 -40 0 0 {name=p38 lab=vb}
+C {ipin.sym} -400 0 0 0 {name=p39 lab=nb_pa}
+C {ipin.sym} -400 40 0 0 {name=p40 lab=low_range}
+C {opin.sym} -250 -200 0 0 {name=p41 lab=outp}
+C {opin.sym} -250 -160 0 0 {name=p42 lab=outn}
+C {iopin.sym} -250 -80 0 0 {name=p43 lab=vdd}
+C {iopin.sym} -250 -40 0 0 {name=p44 lab=vss}

@@ -1,0 +1,30 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -60 80 60 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=senp dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=senn dir=in}
+B 5 97.5 -22.5 102.5 -17.5 {name=ctrl dir=out}
+B 5 -102.5 17.5 -97.5 22.5 {name=nb dir=in}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+L 4 -100 -20 -80 -20 {}
+T {senp} -75 -27 0 0 0.15 0.15 {}
+L 4 -100 0 -80 0 {}
+T {senn} -75 -7 0 0 0.15 0.15 {}
+L 4 -100 20 -80 20 {}
+T {nb} -75 13 0 0 0.15 0.15 {}
+L 4 100 -20 80 -20 {}
+T {ctrl} 75 -27 0 1 0.15 0.15 {}
+L 4 0 -80 0 -60 {}
+T {vdd} 5 -55 0 0 0.15 0.15 {}
+L 4 0 80 0 60 {}
+T {vss} 5 45 0 0 0.15 0.15 {}
+T {@symname} 0 35 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 -105 0 0 0.2 0.2 {hcenter=true}

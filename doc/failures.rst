@@ -1,0 +1,49 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that the design now carries. Figures are from schematic simulations of the named cell in a scratch testbench unless a bench of ``benches/`` is named.
+
+Post-amplifier and buffer gain below the plan
+---------------------------------------------
+
+The plan gave the post-amplifier a gain of 2.2 and the buffer 1.4. The first cut reached 1.31 and 1.25 at tt (schematic, both cells biased from the bias cell, buffer into the next-stage load), with 5.9 GHz for the two together at tt and 4.4 GHz at ss_hot. The gain of a resistively loaded pair is (gm/Id) times the load drop, and the drop is held to about 0.17 V because the post-amplifier outputs must stay at 0.9 V or more at ss_cold. A gain of 2.2 then needs gm/Id of 13 or more, which in turn needs a pair of about 60 µm at L = 0.13 µm and 40 to 60 fF at the input, more than the whole 35 fF budget of fcg_out. Over the widths and currents tried, the product of both gains and their bandwidth stayed near 15 GHz against the 36 GHz that the plan assumed. The loads were kept at 250 Ω and 120 Ω and the gain was taken lower, which leaves the transimpedance short at tt with R1 = 250 Ω. The fix is carried by the input stage, whose load is raised (see below), and by the rework of both cells.
+
+Constant-gm current was PTAT-like
+---------------------------------
+
+With L = 0.5 µm unit devices in weak inversion, the generator's gm did not track 1/R and the total gain fell 25 % at ss_cold. The core devices were made fingers of the post-amplifier pair (1 µm / 0.15 µm), so that they share its current density. Tracking is still imperfect, because of body effect on the wide device and short-channel effects: gm·Rb is 0.86 at tt, 0.76 at ss_cold, 0.80 at ss_hot and 0.91 at ff_cold, and the total gain spreads from −27 % (ss_cold) to +18 % (ff_cold) around tt.
+
+Tail headroom at the slow corners
+---------------------------------
+
+With 24 µm pairs the post-amplifier tail had 45 mV of Vds − Vdsat at ss_cold and 36 mV at ss_hot, and the buffer tail −2 mV at ss_hot. The model's Vdsat stays at 0.14 to 0.19 V even in weak inversion. Wider pairs (28 µm and 32 µm) lower Vgs and give 62 mV or more at both slow corners. Tails at L = 1 µm were tried and made it worse (31 mV at ss_cold), because Vdsat rose, so the tails stayed at 0.5 µm.
+
+Buffer tail mirror ratio
+------------------------
+
+The buffer tail first used 8 µm fingers against 4 µm fingers in the reference, and carried 11 % more than its ratio. Every tail and reference now uses 4 µm fingers. The ratio still drifts over corners (20.3 to 24.7 units for a nominal 24 in the post-amplifier tail), because the reference diode sits at Vgs while the tail sees 0.2 to 0.47 V.
+
+Isolation capacitance on the buffer outputs
+-------------------------------------------
+
+A single rsil of tens of kΩ put 35 to 140 fF on outp and outn, because the kit's model places the body capacitance at the two ends of the resistor. The isolation is now a tapered chain of five segments (12 µm first), which leaves under 1 fF on each output.
+
+Isolation loading not flat
+--------------------------
+
+Even segmented, a 20 to 40 kΩ line tilted the load on the buffer output by 0.10 to 0.11 dB between 100 MHz and 1 GHz, because a long rsil line looks like about 5 kΩ at 1 GHz whatever its length. The total was lowered to 9.8 kΩ, so that most of the loading is already present at 100 MHz, and the tilt fell to 0.04 dB (OTA testbench with ideal drive, tt). The loading that is left (0.11 dB at 100 MHz, 0.5 dB at 10 GHz) is part of the bandwidth budget.
+
+Plain long NMOS mirror in the OTA
+---------------------------------
+
+With a plain L = 20 µm NMOS mirror the OTA gain was only 216 and its systematic offset 1.4 mV, because at 0.1 µA such a device has only about 78 MΩ of output resistance. A low-voltage cascode mirror raised the gain to about 2000 and cut the offset to 0.17 mV.
+
+Mirror pole in the DC loop
+--------------------------
+
+With 1 µm / 16 µm mirror devices the OTA's mirror pole sat near 1.3 MHz and the phase margin was 76° with a loop gain of 3.65 in the stand-in channel. Smaller mirror devices (0.7 µm / 12 µm) and a larger input pair (64 µm²) kept the offset sigma at about 1.3 mV and raised the margin to 79° or more.
+
+Inductor loop break
+-------------------
+
+Breaking the DC loop with a 1e12 H inductor and a 1 F capacitor gave numerically broken results at ss_cold (0 dB at −180° over several decades). The loop bench injects a series voltage at the loop's sense inputs instead, where the isolation's 9.8 kΩ faces the buffer's 120 Ω.
