@@ -18,6 +18,16 @@ let ctrl_zero_v = v(xdut.ctrl)
 let m5_zero_ua = 1e6 * @n.xdut.xcore.xsig.xm5.nsg13_lv_nmos[ids]
 let m5_replica_ua = 1e6 * @n.xdut.xcore.xrep.xm5.nsg13_lv_nmos[ids]
 print ctrl_zero_v m5_zero_ua m5_replica_ua
+
+* headroom: vds - vdsat of every pair and tail device
+let headroom_pa_pair_mv = 1000 * min(@n.xdut.xcore.xpa.xm1.nsg13_lv_nmos[vsat], @n.xdut.xcore.xpa.xm2.nsg13_lv_nmos[vsat])
+let headroom_pa_tail_mv = 1000 * min(@n.xdut.xcore.xpa.xm3.nsg13_lv_nmos[vsat], @n.xdut.xcore.xpa.xm4.nsg13_lv_nmos[vsat])
+let headroom_buf_pair_mv = 1000 * min(@n.xdut.xbuf.xm1.nsg13_lv_nmos[vsat], @n.xdut.xbuf.xm2.nsg13_lv_nmos[vsat])
+let headroom_buf_tail_mv = 1000 * @n.xdut.xbuf.xm3.nsg13_lv_nmos[vsat]
+let headroom_min_mv = min(min(headroom_pa_pair_mv, headroom_pa_tail_mv), min(headroom_buf_pair_mv, headroom_buf_tail_mv))
+let fcg_out_v = v(xdut.xcore.fcg_out)
+let pa_common_v = (v(xdut.pa_p) + v(xdut.pa_n)) / 2
+print headroom_pa_pair_mv headroom_pa_tail_mv headroom_buf_pair_mv headroom_buf_tail_mv headroom_min_mv fcg_out_v pa_common_v
 dc iph 0 500u 25u
 let differential = v(outp) - v(outn)
 let common = (v(outp) + v(outn)) / 2

@@ -13,7 +13,8 @@ xlane pattern outp outn 0 vdd vload lane average=250u
 op
 let operating_ma = -1000 * i(vdd)
 print operating_ma
-tran 5n 100u 0 20n
+* a 5 ns step ceiling carries the ss_cold run through the end of the ramp
+tran 5n 100u 0 5n
 let differential = v(outp) - v(outn)
 let control = v(xlane.xdut.ctrl)
 let supply_ma = -1000 * i(vdd)

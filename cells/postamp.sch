@@ -4,46 +4,50 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/rsil.sym} 0 -300 0 0 {name=R1 w=1u l=34.79u model=rsil body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 -300 0 0 {name=R1 w=1u l=42u model=rsil body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=outn}
-T {250 ohm load} 40 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 400 -300 0 0 {name=R2 w=1u l=34.79u model=rsil body=sub! spiceprefix=X b=0 m=1}
+T {300 ohm load, pole at buffer input} 40 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 400 -300 0 0 {name=R2 w=1u l=42u model=rsil body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -330 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 400 -270 0 0 {name=l4 lab=outp}
-T {250 ohm load} 440 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.15u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {300 ohm load, pole at buffer input} 440 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.18u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=sp}
 C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=vss}
-T {gm against input capacitance} 40 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=M2 l=0.15u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {l 0.18 for lower vth, tail headroom} 40 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=M2 l=0.18u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 380 -100 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 420 -70 0 0 {name=l11 lab=sn}
 C {lab_pin.sym} 420 -100 0 0 {name=l12 lab=vss}
-T {gm against input capacitance} 440 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 200 100 0 0 {name=R3 w=2u l=4.46u model=rsil body=sub! spiceprefix=X b=0 m=1}
+T {l 0.18 for lower vth, tail headroom} 440 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 200 100 0 0 {name=R3 w=1u l=20.36u model=rsil body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 70 0 0 {name=l13 lab=sp}
 C {lab_pin.sym} 200 130 0 0 {name=l14 lab=sn}
-T {degeneration for linearity} 240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=0.5u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l15 lab=sp}
-C {lab_pin.sym} -20 300 0 0 {name=l16 lab=nb}
-C {lab_pin.sym} 20 330 0 0 {name=l17 lab=vss}
-C {lab_pin.sym} 20 300 0 0 {name=l18 lab=vss}
-T {24 units, vdsat floor} 40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M4 l=0.5u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 270 0 0 {name=l19 lab=sn}
-C {lab_pin.sym} 380 300 0 0 {name=l20 lab=nb}
-C {lab_pin.sym} 420 330 0 0 {name=l21 lab=vss}
-C {lab_pin.sym} 420 300 0 0 {name=l22 lab=vss}
-T {24 units, vdsat floor} 440 250 0 0 0.2 0.2 {}
-C {ipin.sym} -400 -300 0 0 {name=l23 lab=inp}
-C {ipin.sym} -400 -260 0 0 {name=l24 lab=inn}
-C {opin.sym} -400 -220 0 0 {name=l25 lab=outp}
-C {opin.sym} -400 -180 0 0 {name=l26 lab=outn}
-C {ipin.sym} -400 -140 0 0 {name=l27 lab=nb}
-C {iopin.sym} -400 -100 0 0 {name=l28 lab=vdd}
-C {iopin.sym} -400 -60 0 0 {name=l29 lab=vss}
+T {150 ohm sets dc gain} 240 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=C1 model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 70 0 0 {name=l15 lab=sp}
+C {lab_pin.sym} 600 130 0 0 {name=l16 lab=sn}
+T {300 ff zero lifts output pole} 640 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=0.5u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l17 lab=sp}
+C {lab_pin.sym} -20 300 0 0 {name=l18 lab=nb}
+C {lab_pin.sym} 20 330 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 20 300 0 0 {name=l20 lab=vss}
+T {20 units, split tail} 40 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M4 l=0.5u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 270 0 0 {name=l21 lab=sn}
+C {lab_pin.sym} 380 300 0 0 {name=l22 lab=nb}
+C {lab_pin.sym} 420 330 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 420 300 0 0 {name=l24 lab=vss}
+T {20 units, split tail} 440 250 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -300 0 0 {name=l25 lab=inp}
+C {ipin.sym} -400 -260 0 0 {name=l26 lab=inn}
+C {opin.sym} -400 -220 0 0 {name=l27 lab=outp}
+C {opin.sym} -400 -180 0 0 {name=l28 lab=outn}
+C {ipin.sym} -400 -140 0 0 {name=l29 lab=nb}
+C {iopin.sym} -400 -100 0 0 {name=l30 lab=vdd}
+C {iopin.sym} -400 -60 0 0 {name=l31 lab=vss}

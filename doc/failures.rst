@@ -47,3 +47,38 @@ Inductor loop break
 -------------------
 
 Breaking the DC loop with a 1e12 H inductor and a 1 F capacitor gave numerically broken results at ss_cold (0 dB at −180° over several decades). The loop bench injects a series voltage at the loop's sense inputs instead, where the isolation's 9.8 kΩ faces the buffer's 120 Ω.
+
+Input stage pole and input impedance
+------------------------------------
+
+The plan put the FCG output pole at 18 GHz or more and Zin at 5 Ω or less. The first cut reached about 12 GHz and 10.8 Ω at tt, so M1 takes 0.88 of the input current rather than 0.93 (fcg testbench with an ideal photodiode source). An L = 0.13 µm NMOS drain loads about 0.85 fF per µm of width, and the off PMOS range switch about 0.6 fF/µm, while its on-resistance times width is about 2.1 kΩ·µm, so the 85 Ω low-range load alone costs 10 fF or more. gm1 is held near 5.3 mS by the output headroom at ss_cold and by M1's width, and the booster loop gain is held near 15 by its peaking. Neither was fixed in the first cut.
+
+First booster too slow
+----------------------
+
+With R3 = 1.5 kΩ, R2 = 1.2 kΩ and a 10 µm M3, the pole at M1's gate sat near 1.5 GHz, Zin rose to 90 Ω at 9 GHz and the transimpedance peaked by 2.4 dB near 6 GHz, because 40 to 50 fF of device capacitance sits at x and g1. R3 was lowered to about 600 Ω, R2 to 1.1 kΩ, and M3 widened to 14 µm. That costs about 0.3 mA more than planned, and M3's current spreads from 0.38 to 1.30 mA over the corners.
+
+DC sink too weak
+----------------
+
+The first M5 (20 µm / 1 µm) works in deep triode at Vds = 0.13 V and reached only 0.56 to 0.86 mA at full gate drive. It is now 60 µm / 0.7 µm, which covers 0.1 to 1.1 mA with its gate between 0.29 V and 0.73 V at every corner.
+
+Low-range current at ss_hot
+---------------------------
+
+The first low-range sink step left M1 with only 1.06 mA at ss_hot, because the sink current falls with rsil's +40 % there. A wider step (rsil 2 µm / 20 µm with a 20 µm switch) gives 1.35 mA at ss_hot and 2.03 mA at ff_cold.
+
+Booster noise above budget
+--------------------------
+
+R2 contributes 8 pA/√Hz at 100 MHz against the 3 budgeted, because gm2 is 5.5 mS rather than 8 mS. A larger gm2 needs M2 at 80 to 100 µm, whose capacitance at in and x the booster cannot take. The channel still meets the noise row with margin (``noise`` bench), so this was left.
+
+Noise on vb
+-----------
+
+The first channel run of the ``noise`` bench gave 46.7 pA/√Hz averaged and 108 pA/√Hz at 100 MHz at tt. The per-device contributions showed the iref mirror devices and the vb replica branch on top: M2's gate noise appears across the input sink conductance like M2's own input noise, and the replica path does not cancel it, because its output is low-passed. A long PMOS (0.5 µm / 10 µm, gate at vss, about 1 MΩ) and a 2 pF cap_cmim now filter vb below 1 MHz. The same bench then gave 27.2 pA/√Hz. With vb held at AC ground, the ``ac`` bench at tt also showed the input stage's droop from 100 MHz to 1 GHz fall from 0.51 dB to 0.04 dB, and bw_high rise from 4.2 GHz to 5.8 GHz.
+
+Start-up run stopped at ss_cold
+-------------------------------
+
+The ``startup`` bench stopped with "timestep too small" at the photodiode node at the end of the supply ramp at ss_cold. A 5 ns ceiling on the time step carries the run through.
