@@ -11,15 +11,15 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=g1}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=in}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 C {sg13g2_pr/rsil.sym} 200 0 0 0 {name=R1 w=1e-6 l=59.3e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}
-T {250 ohm high range gain} 240 -70 0 0 0.2 0.2 {}
+T {416 ohm, gain against fcg_out pole} 240 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 200 30 0 0 {name=l6 lab=out}
 C {sg13g2_pr/rsil.sym} 400 0 0 0 {name=R1B w=2e-6 l=3e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}
-T {with switch gives 80 ohm} 440 -70 0 0 0.2 0.2 {}
+T {low range 10 db down with switch} 440 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -30 0 0 {name=l7 lab=r1b_top}
 C {lab_pin.sym} 400 30 0 0 {name=l8 lab=out}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M6 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {range switch, 100 ohm on} 640 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M6 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {range switch, small drain cap} 640 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=low_range_b}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=r1b_top}

@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - ss_cold and ss_hot. The buffer pair and tail had 70 mV or less between them.
      - serious
      - fcg_out and the post-amplifier outputs at 0.9 V or more at ss_cold, split tails, longer channels.
-     - Headroom report of ``dc`` (pending, see ``signoff/pending``).
+     - Headroom report of ``dc`` at every corner and in every mismatch sample (``headroom_pa_pair_mv``, ``headroom_pa_tail_mv``, ``headroom_buf_pair_mv``, ``headroom_buf_tail_mv`` and their least, ``headroom_min_mv``), with ``fcg_out_v`` and ``pa_common_v``. No row holds these figures, so they are printed and read, not gated.
    * - R7
      - tt, 250 µA, integrator inputs swapped. A settling figure and a phase margin taken loosely would both pass a latched loop.
      - serious

@@ -82,3 +82,39 @@ Start-up run stopped at ss_cold
 -------------------------------
 
 The ``startup`` bench stopped with "timestep too small" at the photodiode node at the end of the supply ramp at ss_cold. A 5 ns ceiling on the time step carries the run through.
+
+Post-amplifier and buffer rework
+--------------------------------
+
+The first post-amplifier broke the headroom rule once its input common mode was taken at 0.78 V, the low end at the slow corners (30 mV of Vds − Vdsat in the tail at ss_cold, 42 mV at ss_hot), because its pair ran at too high a current density. Four versions were compared in a testbench of both cells with the bias cell, the next-stage load and the loop's isolation ladder, driven through 300 Ω with 20 fF at inp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - Gain product, tt / ss_cold
+     - Bandwidth through 300 Ω, tt / ss_hot (GHz)
+     - Outcome
+   * - First cut
+     - 1.63 / 1.18
+     - 4.86 / 4.19
+     - breaks the headroom rule
+   * - Post-amplifier input at 20 fF, both poles at 12 GHz or more
+     - 0.53 / 0.38
+     - 6.70 / 5.75
+     - gain far too low
+   * - Single tail, 28 µm / 0.18 µm pair, 250 Ω, buffer 20 µm / 150 Ω
+     - 1.52 / 1.10
+     - 5.27 / 4.63
+     - buffer headroom 49 mV at ss_hot
+   * - Split tails with 150 Ω rsil and 300 fF cap_cmim between the sources, 300 Ω loads, buffer 24 µm / 150 Ω
+     - 1.40 / 1.07
+     - 6.28 / 5.41
+     - kept
+
+The kept version trades about 7 % of gain for 17 % of bandwidth at ss_hot against the third, and keeps 51 to 54 mV of headroom at both slow corners. Its degeneration zero sits near 3.5 GHz at tt and moves with the poles, because rsil and cap_cmim spread together. Split tails with no resistor between the sources gave a gain of 0.08, because each side was a source follower. Strong RC degeneration (200 Ω with 400 fF) raised the peaking to 1 dB and was dropped. The gain still falls to about 0.76 of its tt value at ss_cold, because the pairs sit in moderate inversion, well below the current density of the constant-gm core device, so they do not follow its 1/R law.
+
+Input stage load against bandwidth
+----------------------------------
+
+With the reworked post-amplifier, R1 = 250 Ω left the channel at 49.7 dBΩ and 7.1 GHz at tt (``ac`` bench, schematic). R1 was raised in steps, with these results at tt: 297 Ω gave 51.2 dBΩ and 6.5 GHz, 338 Ω 52.3 dBΩ and 6.0 GHz, 400 Ω 53.7 dBΩ and 5.2 GHz, 448 Ω 54.6 dBΩ and 4.7 GHz. The low-range PMOS switch hangs its drain capacitance on fcg_out through R1b. At 10 µm instead of 20 µm it gave 5.5 GHz with R1 = 400 Ω, but with R1 = 416 Ω it left the low range only 7 dB below the high range, and p1db_low fell to 1.01 mA at ss_hot (``compression`` bench). At 16 µm the low range sits 10.3 dB below the high range, p1db_low is 1.55 mA at ss_hot, and R1 = 416 Ω gives 54.0 dBΩ and 5.17 GHz at tt. The rows still miss at the other corners (see ``signoff/pending``).

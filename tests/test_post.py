@@ -9,6 +9,12 @@ from arcrx.measure import MeasureError
 ROOT = Path(__file__).parent.parent
 
 
+def write_complex(path, frequency, series):
+    columns = [frequency] + [part for one in series for part in (np.real(one), np.imag(one))]
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*columns))
+    path.write_text("frequency " + " ".join(["v v"] * len(series)) + "\n" + rows + "\n")
+
+
 def test_committed_pattern_is_current():
     assert (ROOT / "benches" / "prbs7.inc").read_text() == patterns.deck_text()
 
@@ -45,13 +51,35 @@ def test_compression_needs_all_eight_records(tmp_path):
         post.compression(tmp_path)
 
 
-def test_loop_reports_the_worst_margin(tmp_path):
+@pytest.mark.parametrize("poles", [(1e6, 1e5, 3e6, 2e5), (1e5, 1e6, 2e5, 3e6)])
+def test_loop_reports_the_worst_margin(tmp_path, poles):
     frequency = np.geomspace(100, 1e9, 301)
-    series = [1e5 / (1j * frequency) / (1 + 1j * frequency / pole) for pole in (1e6, 1e5, 3e6, 2e5)]
-    columns = [frequency] + [part for one in series for part in (one.real, one.imag)]
-    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*columns))
-    (tmp_path / "loop.dat").write_text("frequency a a b b c c d d\n" + rows + "\n")
+    series = [1e5 / (1j * frequency) / (1 + 1j * frequency / pole) for pole in poles]
+    write_complex(tmp_path / "loop.dat", frequency, series)
     figures = post.loop(tmp_path)
-    assert figures["phase_margin_deg"] == pytest.approx(figures["phase_margin_high_full_deg"])
-    assert figures["phase_margin_deg"] == min(value for name, value in figures.items() if name != "phase_margin_deg")
-    assert figures["phase_margin_high_full_deg"] < figures["phase_margin_low_full_deg"] < figures["phase_margin_high_zero_deg"]
+    names = ["phase_margin_high_zero_deg", "phase_margin_high_full_deg", "phase_margin_low_zero_deg", "phase_margin_low_full_deg"]
+    worst = names[poles.index(min(poles))]
+    assert figures["phase_margin_deg"] == pytest.approx(figures[worst])
+    assert figures["phase_margin_deg"] == min(figures[name] for name in names)
+    assert figures["phase_margin_deg"] < max(figures[name] for name in names) - 10
+
+
+def second_order(frequency, natural, quality):
+    s = 1j * frequency / natural
+    return 1 / (s * s + s / quality + 1)
+
+
+@pytest.mark.parametrize("peaked", [1, 2, 3])
+def test_ac_peaking_is_the_worst_path(tmp_path, peaked):
+    frequency = np.geomspace(1e6, 60e9, 1201)
+    paths = [second_order(frequency, 8e9, 0.6) for _ in range(4)]
+    paths[peaked] = second_order(frequency, 8e9, 1.2)
+    flat = np.ones_like(frequency)
+    write_complex(tmp_path / "ac.dat", frequency, [500 * paths[0], 150 * paths[1], paths[2], paths[3], flat, 250 * flat, 250 * flat, 500 * flat])
+    (tmp_path / "run.log").write_text("r1_ohm = 2.5e+02\n")
+    figures = post.ac(tmp_path)
+    expected = -10 * np.log10(1 / 1.2 ** 2 - 1 / (4 * 1.2 ** 4))
+    assert figures["peaking_db"] == pytest.approx(expected, abs=0.02)
+    assert figures["zt_high_dbohm"] == pytest.approx(20 * np.log10(500), abs=0.01)
+    assert figures["m1_share"] == pytest.approx(1.0)
+    assert figures["gain_postamp"] == pytest.approx(2.0)
