@@ -172,26 +172,29 @@ def eye(time, value, bits, period, start, threshold=0.0, latency_bits=16):
 
 # loop
 
+NO_LOOP = -180.0
+
 def phase_margin(frequency, loop_gain):
     """Phase margin in degrees of a return ratio T, where negative feedback means T(0) > 0 (or -90 degrees for an integrator).
 
-    A loop that is not negative feedback at its lowest frequency, or never crosses unity gain, raises MeasureError.
+    The phase at the lowest frequency is taken in (-355, +5] degrees, so a loop whose feedback is positive there
+    reads 180 degrees lower than a negative-feedback one and its margin comes out negative. A loop whose gain is not
+    above unity even at the lowest frequency does not regulate (it is latched or dead) and reads NO_LOOP. A loop gain
+    that never falls to unity within the sweep raises MeasureError.
     """
     frequency = _ascending(frequency, "frequency")
     loop_gain = np.asarray(loop_gain, dtype=complex)
     if len(loop_gain) != len(frequency):
         raise MeasureError("frequency and loop gain differ in length")
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    start = phase[0] - 360 * round(phase[0] / 360)
-    phase += start - phase[0]
     if abs(loop_gain[0]) <= 1:
-        raise MeasureError(f"the loop gain is {abs(loop_gain[0]):.3g} at the lowest frequency, so there is no loop to judge")
-    if not -135 < start <= 5:
-        raise MeasureError(f"the loop is not negative feedback: its phase at {frequency[0]:g} Hz is {start:.0f} degrees")
+        return NO_LOOP
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    start = (phase[0] - 5) % 360 - 355
+    phase += start - phase[0]
     magnitude = np.abs(loop_gain)
-    k = int(np.nonzero(magnitude < 1)[0][0]) if np.any(magnitude < 1) else None
-    if k is None:
+    if not np.any(magnitude < 1):
         raise MeasureError("the loop gain never falls to unity within the sweep")
+    k = int(np.nonzero(magnitude < 1)[0][0])
     share = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
     crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
     return 180 + crossing_phase

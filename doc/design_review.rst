@@ -45,8 +45,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - R7
      - tt, 250 µA, integrator inputs swapped. A settling figure and a phase margin taken loosely would both pass a latched loop.
      - serious
-     - Settling counts only near zero output with ctrl in its window and the supply current at its operating value. The phase margin fails unless the loop is negative feedback at its lowest frequency.
-     - ``tests/test_measure.py`` (``test_integrator_has_90_degrees``, ``test_positive_feedback_fails``, the settling tests) and the ``loop_inputs_swapped`` fault, which must fail ``loop_pm``.
+     - Settling counts only near zero output with ctrl in its window and the supply current at its operating value. The phase margin fails unless the loop is negative feedback at its lowest frequency: a positive-feedback loop reads 180° more lag, so its margin is negative, and a latched loop with no gain above unity reads −180°.
+     - ``tests/test_measure.py`` (``test_integrator_has_90_degrees``, ``test_positive_feedback_has_a_negative_margin``, ``test_latched_loop_fails``, the settling tests) and the ``loop_inputs_swapped`` fault, which must fail ``loop_pm``.
    * - R8
      - The replica path had its 150 fF directly at ref_in, so its booster loop kept about 15° of margin, and no bench drove it.
      - serious

@@ -198,10 +198,15 @@ def test_integrator_has_90_degrees():
     assert measure.phase_margin(frequency, 1e5 / (1j * frequency)) == pytest.approx(90, abs=0.5)
 
 
-def test_positive_feedback_fails():
+def test_positive_feedback_has_a_negative_margin():
     frequency = np.geomspace(1e2, 1e9, 701)
-    with pytest.raises(MeasureError, match="not negative feedback"):
-        measure.phase_margin(frequency, -1e5 / (1j * frequency))
+    assert measure.phase_margin(frequency, -1e5 / (1j * frequency)) == pytest.approx(-90, abs=0.5)
+    assert measure.phase_margin(frequency, -1e3 / (1 + 1j * frequency / 1e2)) == pytest.approx(-90, abs=0.5)
+
+
+def test_one_pole_loop_has_90_degrees():
+    frequency = np.geomspace(1e2, 1e9, 701)
+    assert measure.phase_margin(frequency, 1e3 / (1 + 1j * frequency / 1e2)) == pytest.approx(90, abs=0.5)
 
 
 def test_second_pole_takes_its_share():
@@ -222,10 +227,10 @@ def test_phase_margin_needs_a_crossing():
         measure.phase_margin(frequency, 1e9 / (1j * frequency))
 
 
-def test_dead_loop_is_no_loop():
+def test_latched_loop_fails():
     frequency = np.geomspace(1e2, 1e6, 101)
-    with pytest.raises(MeasureError):
-        measure.phase_margin(frequency, 0.5 / (1j * frequency))
+    assert measure.phase_margin(frequency, 1.6e-7 * np.ones(101)) == measure.NO_LOOP
+    assert measure.phase_margin(frequency, 0.5 / (1j * frequency)) == measure.NO_LOOP
 
 
 # settling
