@@ -34,12 +34,12 @@ C {lab_pin.sym} 380 300 0 0 {name=l18 lab=nb_ota}
 C {lab_pin.sym} 420 330 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 420 300 0 0 {name=l20 lab=vss}
 T {ota tail unit} 440 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=M6 l=1u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=M6 l=1u w=11u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 580 -300 0 0 {name=l22 lab=pref}
+C {lab_pin.sym} 580 -300 0 0 {name=l22 lab=pg}
 C {lab_pin.sym} 620 -270 0 0 {name=l23 lab=vb_raw}
 C {lab_pin.sym} 620 -300 0 0 {name=l24 lab=vdd}
-T {60 ua, m2 density in m7} 640 -350 0 0 0.2 0.2 {}
+T {2.2 units, v(in) falls as r rises} 640 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l25 lab=vb_raw}
 C {lab_pin.sym} 580 100 0 0 {name=l26 lab=vb_raw}
