@@ -15,7 +15,7 @@ xlow pattern outp outn low vdd vload lane average={amplitude / 2} gain={amplitud
 .control
 set wr_singlescale
 set wr_vecnames
-foreach amplitude 0.1m 0.2m 0.4m 0.7m 1.1m 1.7m 2.4m 3.2m
+foreach amplitude 0.1m 0.2m 0.4m 0.8m 1.3m 2m 3m 4.5m
   alterparam amplitude = $amplitude
   reset
   tran 1p 6n 0 2p

@@ -10,8 +10,8 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=out}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=g1}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=in}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/rsil.sym} 200 0 0 0 {name=R1 w=1e-6 l=59.3e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}
-T {416 ohm, gain against fcg_out pole} 240 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 200 0 0 0 {name=R1 w=1e-6 l=60e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}
+T {421 ohm, gain against fcg_out pole} 240 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 200 30 0 0 {name=l6 lab=out}
 C {sg13g2_pr/rsil.sym} 400 0 0 0 {name=R1B w=2e-6 l=3e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}

@@ -118,3 +118,8 @@ Input stage load against bandwidth
 ----------------------------------
 
 With the reworked post-amplifier, R1 = 250 Ω left the channel at 49.7 dBΩ and 7.1 GHz at tt (``ac`` bench, schematic). R1 was raised in steps, with these results at tt: 297 Ω gave 51.2 dBΩ and 6.5 GHz, 338 Ω 52.3 dBΩ and 6.0 GHz, 400 Ω 53.7 dBΩ and 5.2 GHz, 448 Ω 54.6 dBΩ and 4.7 GHz. The low-range PMOS switch hangs its drain capacitance on fcg_out through R1b. At 10 µm instead of 20 µm it gave 5.5 GHz with R1 = 400 Ω, but with R1 = 416 Ω it left the low range only 7 dB below the high range, and p1db_low fell to 1.01 mA at ss_hot (``compression`` bench). At 16 µm the low range sits 10.3 dB below the high range, p1db_low is 1.55 mA at ss_hot, and R1 = 416 Ω gives 54.0 dBΩ and 5.17 GHz at tt. The rows still miss at the other corners (see ``signoff/pending``).
+
+Input stage output level at ss_hot
+----------------------------------
+
+With R1 = 416 Ω, the ``dc`` bench put fcg_out at 0.68 V at ss_hot, and the post-amplifier tails had −11 mV of Vds − Vdsat. The vb replica ran on a mirror of iref, a fixed current, over an rsil, so V(in) rose with rsil and the input sink current stayed fixed, while R2's current fell. M1 then carried about 0.76 mA through an R1 that is 1.4 times its tt value. The vb replica now runs on 2.2 units of the constant-gm generator, whose current falls as rsil rises, so V(in) and the sink current fall at ss_hot. The same bench then gave fcg_out of 0.85 V at ss_hot, 0.89 V at ss_cold and 1.08 V at ff_cold, and the least headroom of a pair or tail is 48 mV (buffer tail, ss_hot).
