@@ -117,7 +117,7 @@ The kept version trades about 7 % of gain for 17 % of bandwidth at ss_hot agains
 Input stage load against bandwidth
 ----------------------------------
 
-With the reworked post-amplifier, R1 = 250 Ω left the channel at 49.7 dBΩ and 7.1 GHz at tt (``ac`` bench, schematic). R1 was raised in steps, with these results at tt: 297 Ω gave 51.2 dBΩ and 6.5 GHz, 338 Ω 52.3 dBΩ and 6.0 GHz, 400 Ω 53.7 dBΩ and 5.2 GHz, 448 Ω 54.6 dBΩ and 4.7 GHz. The low-range PMOS switch hangs its drain capacitance on fcg_out through R1b. At 10 µm instead of 20 µm it gave 5.5 GHz with R1 = 400 Ω, but with R1 = 416 Ω it left the low range only 7 dB below the high range, and p1db_low fell to 1.01 mA at ss_hot (``compression`` bench). At 16 µm the low range sits 10.3 dB below the high range, p1db_low is 1.55 mA at ss_hot, and R1 = 416 Ω gives 54.0 dBΩ and 5.17 GHz at tt. The rows still miss at the other corners (see ``signoff/pending``).
+With the reworked post-amplifier, R1 = 250 Ω left the channel at 49.7 dBΩ and 7.1 GHz at tt (``ac`` bench, schematic). R1 was raised in steps, with these results at tt: 297 Ω gave 51.2 dBΩ and 6.5 GHz, 338 Ω 52.3 dBΩ and 6.0 GHz, 400 Ω 53.7 dBΩ and 5.2 GHz, 448 Ω 54.6 dBΩ and 4.7 GHz. The low-range PMOS switch hangs its drain capacitance on fcg_out through R1b. At 10 µm instead of 20 µm it gave 5.5 GHz with R1 = 400 Ω, but with R1 = 416 Ω it left the low range only 7 dB below the high range, and p1db_low fell to 1.01 mA at ss_hot (``compression`` bench). At 16 µm the low range sits 10.3 dB below the high range, p1db_low is 1.55 mA at ss_hot, and R1 = 416 Ω gives 54.0 dBΩ and 5.17 GHz at tt. After the vb change below, R1 was set to 421 Ω, which gives 54.1 dBΩ and 5.12 GHz at tt. The rows still miss at the other corners (see ``signoff/pending``).
 
 Input stage output level at ss_hot
 ----------------------------------

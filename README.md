@@ -22,9 +22,27 @@ arcrx is one lane of a 10 Gb/s optical receiver front end for chip-to-chip optic
 
 ## Results
 
-The figures below come from the schematic with wire-load estimates (the core is not drawn yet), run by `signoff sim signoff/arcrx.toml BENCH --corner CORNER` for each bench and corner; each cell gives the worst value over the corners tt, ss_hot, ss_cold and ff_cold, and the corner where it falls. The offset row is the worst of 30 mismatch samples at each corner.
+The figures below come from the schematic with wire-load estimates, one run of `signoff sim signoff/arcrx.toml BENCH --corner CORNER` for each bench at each of the corners tt, ss_hot, ss_cold and ff_cold, on the design as committed here. Each gives the worst value over the corners that its row covers, and the corner where it falls. The offset row is the worst of 30 mismatch samples at each corner. CI recomputes every figure with `signoff run`.
 
-RESULTS_TABLE
+| row | requirement | limit | worst (schematic) | corner | status |
+|---|---|---|---|---|---|
+| zt_high | high range, midband transimpedance | ≥ 54 dBΩ | 51.9 dBΩ | ss_cold | missed at ss_cold and ff_cold (54.1 at tt) |
+| bw_high | high range, −3 dB bandwidth with the 150 fF photodiode | ≥ 5.0 GHz | 3.90 GHz | ss_hot | missed at ss_hot and ss_cold (5.12 at tt) |
+| noise_high | high range, input noise averaged 100 MHz to 5 GHz, from .noise | ≤ 35 pA/√Hz | 27.9 pA/√Hz | ss_hot | met |
+| p1db_low | low range, 1 dB compression input, peak-to-peak | ≥ 1.0 mA | 1.59 mA | ss_hot | met |
+| offset | high range, output offset over 0 to 500 µA, worst of 30 samples | ≤ 10 mV | 2.49 mV | ss_hot | met |
+| eye_high | high range, PRBS7 at 50 µA pp, vertical eye | ≥ 50 % | 76.5 % | ss_hot | met |
+| power | supply power in either range | ≤ 24 mW | 11.6 mW | tt only | met |
+| vcm_out | output common mode below vdd | ≤ 0.3 V | 0.271 V | ff_cold | met |
+| function_tt | PRBS7 bit errors in both ranges | 0 | 0 | tt only | met |
+| function | PRBS7 bit errors in both ranges | 0 | 0 | every corner | met |
+| peaking | peaking of the signal and replica paths in both ranges | ≤ 3 dB | 0.41 dB | tt | met |
+| loop_pm | DC loop phase margin, both ranges at 0 and 500 µA | ≥ 60° | 82.9° | ff_cold | met |
+| startup | settling after a 1 µs supply ramp at 250 µA | ≤ 100 µs | 25.9 µs | ss_hot | met |
+| model_bw | model bandwidth against the transistors | ≤ 10 % | | | not built (no model yet) |
+| dr | input dynamic range, model (stretch) | ≥ 28 dB | | | not built (no model yet) |
+
+zt_high, bw_high and noise_high are to be judged on the extracted core. The core is not drawn yet, so these figures come from the schematic with wire-load estimates, and the rows stay in `signoff/pending` until the extracted core holds them. At tt the transimpedance splits as 363 Ω for the input stage (M1 takes 0.86 of the input current), 1.04 for the post-amplifier and 1.35 for the buffer, and the low range sits 10.5 dB below the high range.
 
 ## Use
 
