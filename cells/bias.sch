@@ -137,7 +137,7 @@ C {lab_pin.sym} 620 470 0 0 {name=l93 lab=vb_raw}
 C {lab_pin.sym} 580 500 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 620 530 0 0 {name=l95 lab=vb}
 C {lab_pin.sym} 620 500 0 0 {name=l96 lab=vdd}
-T {about 1 meg, vb noise filter} 640 450 0 0 0.2 0.2 {}
+T {about 0.7 meg, vb noise filter} 640 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 560 0 0 {name=C1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 530 0 0 {name=l97 lab=vb}
 C {lab_pin.sym} 800 590 0 0 {name=l98 lab=vss}

@@ -76,7 +76,7 @@ R2 contributes 8 pA/√Hz at 100 MHz against the 3 budgeted, because gm2 is 5.5 
 Noise on vb
 -----------
 
-The first channel run of the ``noise`` bench gave 46.7 pA/√Hz averaged and 108 pA/√Hz at 100 MHz at tt. The per-device contributions showed the iref mirror devices and the vb replica branch on top: M2's gate noise appears across the input sink conductance like M2's own input noise, and the replica path does not cancel it, because its output is low-passed. A long PMOS (0.5 µm / 10 µm, gate at vss, about 1 MΩ) and a 2 pF cap_cmim now filter vb below 1 MHz. The same bench then gave 27.2 pA/√Hz. With vb held at AC ground, the ``ac`` bench at tt also showed the input stage's droop from 100 MHz to 1 GHz fall from 0.51 dB to 0.04 dB, and bw_high rise from 4.2 GHz to 5.8 GHz.
+The first channel run of the ``noise`` bench gave 46.7 pA/√Hz averaged and 108 pA/√Hz at 100 MHz at tt. The per-device contributions showed the iref mirror devices and the vb replica branch on top: M2's gate noise appears across the input sink conductance like M2's own input noise, and the replica path does not cancel it, because its output is low-passed. A long PMOS (0.5 µm / 10 µm, gate at vss, about 0.7 MΩ at tt) and a 2 pF cap_cmim now filter vb below 1 MHz. The same bench then gave 27.2 pA/√Hz. With vb held at AC ground, the ``ac`` bench at tt also showed the input stage's droop from 100 MHz to 1 GHz fall from 0.51 dB to 0.04 dB, and bw_high rise from 4.2 GHz to 5.8 GHz.
 
 Start-up run stopped at ss_cold
 -------------------------------
