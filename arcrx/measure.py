@@ -174,6 +174,7 @@ def eye(time, value, bits, period, start, threshold=0.0, latency_bits=16):
 
 NO_LOOP = -180.0
 
+
 def phase_margin(frequency, loop_gain):
     """Phase margin in degrees of a return ratio T, where negative feedback means T(0) > 0 (or -90 degrees for an integrator).
 
