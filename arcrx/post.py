@@ -29,20 +29,24 @@ def real_columns(path, count):
     return table[0], list(table[1:])
 
 
+def flatness(frequency, response):
+    """|Z(100 MHz)| - |Z(1 GHz)| in dB."""
+    return measure.db(measure.magnitude_at(frequency, response, 100e6)) - measure.db(measure.magnitude_at(frequency, response, 1e9))
+
+
 def ac(folder):
     frequency, (high, low, replica_high, replica_low, current, fcg, fcg_diff, pa_diff) = complex_columns(folder / "ac.dat", 8)
+    paths = {"high": high, "low": low, "replica_high": replica_high, "replica_low": replica_low}
+    edges = {name: measure.bandwidth(frequency, response) for name, response in paths.items()}
     figures = {}
-    for name, response in (("high", high), ("low", low)):
-        edge, _ = measure.bandwidth(frequency, response)
-        figures[f"zt_{name}_dbohm"] = measure.db(measure.magnitude_at(frequency, response, 100e6))
-        figures[f"bw_{name}_ghz"] = edge / 1e9
-        figures[f"flatness_{name}_db"] = measure.db(measure.magnitude_at(frequency, response, 100e6)) - measure.db(
-            measure.magnitude_at(frequency, response, 1e9))
-    figures["peaking_db"] = max(measure.bandwidth(frequency, response)[1] for response in (high, low, replica_high, replica_low))
-    figures["bw_replica_high_ghz"] = measure.bandwidth(frequency, replica_high)[0] / 1e9
-    figures["bw_replica_low_ghz"] = measure.bandwidth(frequency, replica_low)[0] / 1e9
-    figures["flatness_fcg_high_db"] = measure.db(abs(np.interp(100e6, frequency, np.abs(fcg / current)))) - measure.db(
-        abs(np.interp(1e9, frequency, np.abs(fcg / current))))
+    for name in ("high", "low"):
+        figures[f"zt_{name}_dbohm"] = measure.db(measure.magnitude_at(frequency, paths[name], 100e6))
+        figures[f"bw_{name}_ghz"] = edges[name][0] / 1e9
+        figures[f"flatness_{name}_db"] = flatness(frequency, paths[name])
+    figures["peaking_db"] = max(peaking for _, peaking in edges.values())
+    figures["bw_replica_high_ghz"] = edges["replica_high"][0] / 1e9
+    figures["bw_replica_low_ghz"] = edges["replica_low"][0] / 1e9
+    figures["flatness_fcg_high_db"] = flatness(frequency, fcg / current)
     at = int(np.argmin(np.abs(frequency - 100e6)))
     figures["gain_fcg_ohm"] = abs(fcg[at] / current[at])
     figures["gain_postamp"] = abs(pa_diff[at] / fcg_diff[at])

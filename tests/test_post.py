@@ -69,7 +69,7 @@ def second_order(frequency, natural, quality):
     return 1 / (s * s + s / quality + 1)
 
 
-@pytest.mark.parametrize("peaked", [1, 2, 3])
+@pytest.mark.parametrize("peaked", [0, 1, 2, 3])
 def test_ac_peaking_is_the_worst_path(tmp_path, peaked):
     frequency = np.geomspace(1e6, 60e9, 1201)
     paths = [second_order(frequency, 8e9, 0.6) for _ in range(4)]
