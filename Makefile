@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 all: netlist benches
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/core_lvs.spice
 
 # only the cell's own subcircuit is kept; the cells below it come from their own netlists
 build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
@@ -19,6 +19,10 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	sed '/^\* expanding/,$$d' build/netlist/$*.full.spice >$@
 	grep -q '^\.subckt $* ' $@
 	! grep -q 'IS MISSING' $@
+
+# the core as the layout draws it, with the cells below it
+build/netlist/core_lvs.spice: build/netlist/fcg.spice build/netlist/postamp.spice build/netlist/core.spice
+	cat $^ >$@
 
 benches: netlist
 	@for bench in $(BENCHES); do \

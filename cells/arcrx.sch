@@ -57,6 +57,15 @@ C {lab_pin.sym} 880 330 0 0 {name=l40 lab=vss}
 C {capa.sym} 960 300 0 0 {name=Cw2 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 960 270 0 0 {name=l41 lab=ctrl}
 C {lab_pin.sym} 960 330 0 0 {name=l42 lab=vss}
+C {capa.sym} 1040 300 0 0 {name=Cw3 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 1040 270 0 0 {name=l60 lab=in}
+C {lab_pin.sym} 1040 330 0 0 {name=l61 lab=vss}
+C {capa.sym} 1120 300 0 0 {name=Cw4 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 1120 270 0 0 {name=l62 lab=pa_p}
+C {lab_pin.sym} 1120 330 0 0 {name=l63 lab=vss}
+C {capa.sym} 1200 300 0 0 {name=Cw5 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 1200 270 0 0 {name=l64 lab=pa_n}
+C {lab_pin.sym} 1200 330 0 0 {name=l65 lab=vss}
 T {wire-load estimates} 800 380 0 0 0.2 0.2 {}
 C {ipin.sym} -500 -200 0 0 {name=p43 lab=in}
 C {ipin.sym} -500 -160 0 0 {name=p44 lab=low_range}

@@ -39,19 +39,6 @@ C {lab_pin.sym} 600 20 0 0 {name=l23 lab=nb_pa}
 C {lab_pin.sym} 700 -80 0 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 700 80 0 0 {name=l25 lab=vss}
 T {post-amplifier, gain 2.2} 620 130 0 0 0.2 0.2 {}
-C {capa.sym} 1000 300 0 0 {name=Cw0 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1000 270 0 0 {name=l26 lab=in}
-C {lab_pin.sym} 1000 330 0 0 {name=l27 lab=vss}
-C {capa.sym} 1080 300 0 0 {name=Cw1 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1080 270 0 0 {name=l28 lab=fcg_out}
-C {lab_pin.sym} 1080 330 0 0 {name=l29 lab=vss}
-C {capa.sym} 1160 300 0 0 {name=Cw2 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1160 270 0 0 {name=l30 lab=outp}
-C {lab_pin.sym} 1160 330 0 0 {name=l31 lab=vss}
-C {capa.sym} 1240 300 0 0 {name=Cw3 m=1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1240 270 0 0 {name=l32 lab=outn}
-C {lab_pin.sym} 1240 330 0 0 {name=l33 lab=vss}
-T {wire-load estimates} 1000 380 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -200 0 0 {name=p34 lab=in}
 C {ipin.sym} -400 -160 0 0 {name=p35 lab=ref_in}
 C {ipin.sym} -400 -120 0 0 {name=p36 lab=ctrl}

@@ -28,10 +28,14 @@ C {sg13g2_pr/rsil.sym} 200 100 0 0 {name=R3 w=1u l=20.36u model=rsil body=sub! s
 C {lab_pin.sym} 200 70 0 0 {name=l13 lab=sp}
 C {lab_pin.sym} 200 130 0 0 {name=l14 lab=sn}
 T {150 ohm sets dc gain} 240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=C1 model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=C1A model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 70 0 0 {name=l15 lab=sp}
 C {lab_pin.sym} 600 130 0 0 {name=l16 lab=sn}
-T {300 ff zero lifts output pole} 640 50 0 0 0.2 0.2 {}
+T {300 ff zero lifts output pole, in two halves} 640 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=C1B model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 70 0 0 {name=l32 lab=sn}
+C {lab_pin.sym} 800 130 0 0 {name=l33 lab=sp}
+T {bottom plate on the other source} 840 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=0.5u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=nb}
