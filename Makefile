@@ -5,7 +5,7 @@ PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist benches test check clean
+.PHONY: all netlist benches report test check clean
 .DELETE_ON_ERROR:
 
 all: netlist benches
@@ -28,6 +28,13 @@ benches: netlist
 	@for bench in $(BENCHES); do \
 		echo "== $$bench"; \
 		signoff sim signoff/arcrx.toml $$bench --corner tt || exit 1; \
+	done
+
+# device currents and saturation margins need device names, which only the schematic keeps
+report: netlist
+	@echo "== device report, schematic (not the extracted core), 30 mismatch samples a corner"
+	@for corner in tt ss_hot ss_cold ff_cold; do \
+		signoff sim benches/report.toml report --schematic --corner $$corner --samples 30 --out build/report || exit 1; \
 	done
 
 test:

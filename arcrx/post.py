@@ -51,8 +51,14 @@ def ac(folder):
     figures["gain_fcg_ohm"] = abs(fcg[at] / current[at])
     figures["gain_postamp"] = abs(pa_diff[at] / fcg_diff[at])
     figures["gain_buffer"] = abs(high[at] / pa_diff[at])
-    figures["m1_share"] = figures["gain_fcg_ohm"] / printed(folder, "r1_ohm")
     return figures
+
+
+def core_ac(folder):
+    frequency, (core,) = complex_columns(folder / "core_ac.dat", 1)
+    edge, peaking = measure.bandwidth(frequency, core)
+    return {"zt_core_high_dbohm": measure.db(measure.magnitude_at(frequency, core, 100e6)),
+            "bw_high_ghz": edge / 1e9, "peaking_core_db": peaking}
 
 
 def noise(folder):
@@ -121,7 +127,7 @@ def startup(folder):
     return {"settle_us": settle * 1e6}
 
 
-BENCHES = {"ac": ac, "noise": noise, "compression": compression, "prbs": prbs, "loop": loop, "startup": startup}
+BENCHES = {"ac": ac, "core_ac": core_ac, "noise": noise, "compression": compression, "prbs": prbs, "loop": loop, "startup": startup}
 
 
 def main(arguments):

@@ -21,9 +21,6 @@ xdrl sig_low dummy_photodiode
 xrlow sig_low ref_low routp_low routn_low routp_low routn_low low vdd lane_open
 
 .control
-op
-let r1_ohm = (v(vdd) - v(xhigh.xdut.xcore.fcg_out)) / @n.xhigh.xdut.xcore.xsig.xm1.nsg13_lv_nmos[ids]
-print r1_ohm
 ac dec 40 1e6 60e9
 let zt_high = v(outp_high) - v(outn_high)
 let zt_low = v(outp_low) - v(outn_low)
