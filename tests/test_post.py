@@ -82,3 +82,17 @@ def test_ac_peaking_is_the_worst_path(tmp_path, peaked):
     assert figures["zt_high_dbohm"] == pytest.approx(20 * np.log10(500), abs=0.01)
     assert figures["gain_fcg_ohm"] == pytest.approx(250)
     assert figures["gain_postamp"] == pytest.approx(2.0)
+
+
+def test_core_ac_single_pole(tmp_path):
+    frequency = np.geomspace(1e6, 60e9, 1201)
+    write_complex(tmp_path / "core_ac.dat", frequency, [1000 / (1 + 1j * frequency / 5e9)])
+    figures = post.core_ac(tmp_path)
+    assert figures["bw_high_ghz"] == pytest.approx(5.0, rel=0.01)
+    assert figures["zt_core_high_dbohm"] == pytest.approx(60.0, abs=0.01)
+    assert figures["peaking_core_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_core_ac_without_record_fails(tmp_path, capsys):
+    assert post.main(["core_ac", str(tmp_path)]) == 1
+    assert "does not exist" in capsys.readouterr().err
