@@ -5,7 +5,7 @@ PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist benches test check clean
+.PHONY: all netlist layout benches test check clean
 .DELETE_ON_ERROR:
 
 all: netlist benches
@@ -23,6 +23,16 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 # the core as the layout draws it, with the cells below it
 build/netlist/core_lvs.spice: build/netlist/fcg.spice build/netlist/postamp.spice build/netlist/core.spice
 	cat $^ >$@
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl >build/layout/core.log 2>&1
+	test -s $@
 
 benches: netlist
 	@for bench in $(BENCHES); do \

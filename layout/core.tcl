@@ -53,22 +53,37 @@ proc vwire {layer x y1 y2 {w 0.2}} {
 }
 
 # metal pad around a cut: odd metals run across, even metals up and down
-proc pad {metal x y {long 0.15}} {
-    if {$metal % 2} {
-        rect m$metal [expr {$x - $long}] [expr {$y - 0.105}] [expr {$x + $long}] [expr {$y + 0.105}]
+proc pad {metal x y {long 0.15} {short 0.1}} {
+    if {$metal == 1} {
+        rect m1 [expr {$x - 0.155}] [expr {$y - 0.155}] [expr {$x + 0.155}] [expr {$y + 0.155}]
+    } elseif {$metal % 2} {
+        rect m$metal [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
     } else {
-        rect m$metal [expr {$x - 0.105}] [expr {$y - $long}] [expr {$x + 0.105}] [expr {$y + $long}]
+        rect m$metal [expr {$x - $short}] [expr {$y - $long}] [expr {$x + $short}] [expr {$y + $long}]
     }
 }
 
+# a stack of cuts; the metals between get pads of the minimum area
 proc via {from x y {to 0}} {
     if {!$to} {set to [expr {$from + 1}]}
     for {set metal $from} {$metal <= $to} {incr metal} {
-        pad $metal $x $y [expr {$metal == $from || $metal == $to ? 0.15 : 0.25}]
+        if {$metal == $from || $metal == $to} {
+            pad $metal $x $y
+        } else {
+            pad $metal $x $y 0.25 0.15
+        }
     }
     for {set metal $from} {$metal < $to} {incr metal} {
         rect via$metal [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
+}
+
+# Via2 on a gate bar, with Metal2 across the gate contacts on either side
+proc gatevia {x y l} {
+    set half [expr {max($l / 2.0 + 0.29, 0.3)}]
+    rect m2 [expr {$x - $half}] [expr {$y - 0.145}] [expr {$x + $half}] [expr {$y + 0.145}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    pad 3 $x $y
 }
 
 proc place {cell x y} {
@@ -116,12 +131,13 @@ proc cmim {w l} {
     return $name
 }
 
-proc halfwidth {cell} {
+# half width and half height of a cell; a generated guard ring lies 0.46 inside
+proc halfsize {cell} {
     load $cell
     select top cell
-    set bbox [select bbox]
+    lassign [select bbox] x1 y1 x2 y2
     load core
-    return [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 2.0}]
+    return [list [expr {($x2 - $x1) / 2.0}] [expr {($y2 - $y1) / 2.0}]]
 }
 
 # contact columns of a fet at x, west to east
@@ -167,14 +183,20 @@ proc chain {x bottom w l order} {
             if {abs($b - $a - $pitch) < 0.01} {
                 rect m2 [expr {$a - $w / 2 + 0.07}] [expr {$y - 0.145}] [expr {$b + $w / 2 - 0.07}] [expr {$y + 0.145}]
             } else {
-                via 2 $a $y
-                via 2 $b $y
+                headvia $a $y
+                headvia $b $y
                 hwire m3 $y $a $b
             }
         }
         lappend ends $letter [list [lindex $stripes 0] [lindex $stripes end]]
     }
     return $ends
+}
+
+# Via2 on the Metal2 of an rsil head, which already encloses it
+proc headvia {x y} {
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    pad 3 $x $y
 }
 
 # a terminal at the bottom of a stripe, taken down to the slot at y
@@ -225,8 +247,12 @@ foreach s {-1 1} {
     }
 }
 proc tap {s net y} {
-    global tx ty
+    global tx
     via 3 $tx($s,$net) $y
+    reach $s $net $y
+}
+proc reach {s net y} {
+    global ty
     lappend ty($s,$net) $y
 }
 # a bus on Metal3 from x out to its trunk
@@ -331,7 +357,7 @@ tap -1 vdd $yvdd
 tap 1 vdd $yvdd
 label_at vdd m3 0 $yvdd
 set yvss [expr {$head - 3.5}]
-ring [expr {-$outer(-1) - 0.3}] [expr {$head - 1.0}] [expr {$outer(1) - 0.7}] [expr {$head + $tallest + 1.4}]
+ring [expr {-$outer(-1) - 0.3}] [expr {$head - 1.0}] [expr {$outer(1) - 0.4}] [expr {$head + $tallest + 1.4}]
 bus -1 vss $yvss [expr {-$outer(-1) - 0.3}]
 via 1 [expr {-$outer(-1) - 0.3}] $yvss 3
 vwire m1 [expr {-$outer(-1) - 0.3}] $yvss [expr {$head - 1.0}] 0.16
@@ -349,10 +375,11 @@ set wf6 [expr {double($w6) / $nf6}]
 set c9 [fet nmos $wf9 $l9 $nf9 1]
 set c8 [fet pmos $wf8 $l8 $nf8 1]
 set c6 [fet pmos $wf6 $l6 $nf6 1]
-set h9 [halfwidth $c9]
-set h8 [halfwidth $c8]
-set h6 [halfwidth $c6]
-set ysw [expr {$y - [gatey $wf6] - 1.2}]
+lassign [halfsize $c9] h9 v9
+lassign [halfsize $c8] h8 v8
+lassign [halfsize $c6] h6 v6
+set vsw [expr {max($v6, $v8, $v9) + 0.5}]
+set ysw [expr {$y - $vsw}]
 foreach s {-1 1} {
     set x6 [expr {$s * ($h6 + 0.6)}]
     set x8 [expr {$s * (2 * $h6 + 1.6 + $h8)}]
@@ -366,15 +393,15 @@ foreach s {-1 1} {
     set cols9 [columns $x9 $nf9 $l9]
     set ring6 [expr {$h6 - 0.46}]
     set ring8 [expr {$h8 - 0.46}]
-    set ring9 [expr {$h9 - 0.15}]
+    set ring9 [expr {$h9 - 0.46}]
     foreach {x cols ringhalf finger} [list $x6 $cols6 $ring6 $wf6 $x8 $cols8 $ring8 $wf8] {
         foreach col [list [lindex $cols 0] [lindex $cols end]] {
             set edge [expr {$col < $x ? $x - $ringhalf : $x + $ringhalf}]
-            rect m1 $col [expr {$ysw - $finger / 2.0 + 0.1}] $edge [expr {$ysw + $finger / 2.0 - 0.1}]
+            rect m1 $col [expr {$ysw - $finger / 2.0 + 0.25}] $edge [expr {$ysw + $finger / 2.0 - 0.25}]
         }
     }
     set outer9 [expr {$s < 0 ? [lindex $cols9 0] : [lindex $cols9 end]}]
-    rect m1 $outer9 [expr {$ysw - $wf9 / 2.0 + 0.1}] [expr {$x9 + $s * $ring9}] [expr {$ysw + $wf9 / 2.0 - 0.1}]
+    rect m1 $outer9 [expr {$ysw - $wf9 / 2.0 + 0.25}] [expr {$x9 + $s * $ring9}] [expr {$ysw + $wf9 / 2.0 - 0.25}]
     set inner9 [expr {$s < 0 ? [lindex $cols9 end] : [lindex $cols9 0]}]
     # low_range_b from M9 and M8 to the gate of M6
     set ylrb [expr {$ysw + 0.21}]
@@ -384,7 +411,7 @@ foreach s {-1 1} {
     hwire m3 $ylrb $inner9 $xj
     via 3 $xj $ylrb
     set yg6 [expr {$ysw + [gatey $wf6]}]
-    via 2 $x6 $yg6
+    gatevia $x6 $yg6 $l6
     hwire m3 $yg6 $x6 $xj
     via 3 $xj $yg6
     vwire m4 $xj $ylrb $yg6
@@ -407,15 +434,16 @@ foreach s {-1 1} {
     via 1 $e9 $yvss 3
     bus $s vss $yvss $e9
     # gates of M8 and M9
-    via 2 $x8 [expr {$ysw + [gatey $wf8]}]
-    via 2 $x9 [expr {$ysw + [gatey $wf9]}]
+    gatevia $x8 [expr {$ysw + [gatey $wf8]}] $l8
+    gatevia $x9 [expr {$ysw + [gatey $wf9]}] $l9
+    rect m2 [expr {$x9 - 0.355}] [expr {$ysw - [gatey $wf9] - 0.145}] [expr {$x9 + 0.355}] [expr {$ysw - [gatey $wf9] + 0.145}]
     set outsw($s) [expr {$x9 + $s * $h9}]
 }
 set ylr [expr {$ysw + [gatey $wf9]}]
 bus -1 lr $ylr $outsw(1)
 label_at low_range m3 0 $ylr
 
-set y [expr {$ysw - [gatey $wf6] - 1.2}]
+set y [expr {$ysw - $vsw}]
 
 # ----------------------------------------------------------------------------
 # matched rows
@@ -450,7 +478,7 @@ proc strap {key y xs slots} {
         if {$letter eq "d"} continue
         lassign [dict get $slots $letter] side even odd
         fingers $x $y 2 $len($key) $even $odd
-        via 2 $x [expr {$y + $side * $yg}]
+        gatevia $x [expr {$y + $side * $yg}] $len($key)
     }
 }
 
@@ -536,23 +564,23 @@ set y [expr {$y - $half(m12) - 0.6}]
 lassign [size postamp m34] w l nf
 set wft [expr {double($w) / $nf}]
 set ct [fet nmos $wft $l $nf 1]
-set ht [halfwidth $ct]
-set yt [expr {$y - [gatey $wft] - 0.6}]
+lassign [halfsize $ct] ht vt
+set yt [expr {$y - $vt - 0.5}]
 foreach {s net} {-1 sp 1 sn} {
     set x [expr {$s * ($ht + 0.3)}]
     place $ct $x $yt
     fingers $x $yt $nf $l 0 0.45
     set cols [columns $x $nf $l]
     bus $s $net [expr {$yt + 0.45}] [lindex $cols 1] [lindex $cols end-1]
-    set edge [expr {$x - $s * ($ht - 0.15)}]
-    bus $s vss $yt $edge [expr {$x + $s * ($ht - 0.15)}]
+    set edge [expr {$x - $s * ($ht - 0.46)}]
+    bus $s vss $yt $edge [expr {$x + $s * ($ht - 0.46)}]
     via 1 $edge $yt 3
-    via 1 [expr {$x + $s * ($ht - 0.15)}] $yt 3
-    via 2 $x [expr {$yt + [gatey $wft]}]
+    via 1 [expr {$x + $s * ($ht - 0.46)}] $yt 3
+    gatevia $x [expr {$yt + [gatey $wft]}] $l
 }
 hwire m3 [expr {$yt + [gatey $wft]}] [expr {-$ht - 0.3}] [expr {$ht + 0.3}]
 label_at nb_pa m3 0 [expr {$yt + [gatey $wft]}]
-set y [expr {$yt - [gatey $wft] - 0.6}]
+set y [expr {$yt - $vt - 0.5}]
 
 # ----------------------------------------------------------------------------
 # post-amplifier resistors: loads at the sides, degeneration on the axis
@@ -596,9 +624,10 @@ set wf5 [expr {double($w5) / $nf5}]
 set wf7 [expr {double($w7) / $nf7}]
 set c5 [fet nmos $wf5 $l5 $nf5 1]
 set c7 [fet nmos $wf7 $l7 $nf7 1]
-set h5 [halfwidth $c5]
-set h7 [halfwidth $c7]
-set ys [expr {$y - max([gatey $wf5], [gatey $wf7]) - 0.6}]
+lassign [halfsize $c5] h5 v5
+lassign [halfsize $c7] h7 v7
+set vs [expr {max($v5, $v7) + 0.5}]
+set ys [expr {$y - $vs}]
 foreach {s gate} {-1 ctrl 1 sink_ref} {
     set x7 [expr {$s * ($h7 + 0.3)}]
     set x5 [expr {$s * (2 * $h7 + 0.9 + $h5)}]
@@ -609,16 +638,16 @@ foreach {s gate} {-1 ctrl 1 sink_ref} {
     set cols5 [columns $x5 $nf5 $l5]
     set cols7 [columns $x7 $nf7 $l7]
     bus $s in [expr {$ys + 0.45}] [lindex $cols5 1] [lindex $cols5 end-1]
-    set inner [expr {$x7 - $s * ($h7 - 0.15)}]
-    bus $s vss $ys $inner [expr {$x5 + $s * ($h5 - 0.15)}]
-    foreach edge [list $inner [expr {$x7 + $s * ($h7 - 0.15)}] [expr {$x5 - $s * ($h5 - 0.15)}] [expr {$x5 + $s * ($h5 - 0.15)}]] {
+    set inner [expr {$x7 - $s * ($h7 - 0.46)}]
+    bus $s vss $ys $inner [expr {$x5 + $s * ($h5 - 0.46)}]
+    foreach edge [list $inner [expr {$x7 + $s * ($h7 - 0.46)}] [expr {$x5 - $s * ($h5 - 0.46)}] [expr {$x5 + $s * ($h5 - 0.46)}]] {
         via 1 $edge $ys 3
     }
     set yg5 [expr {$ys + [gatey $wf5]}]
-    via 2 $x5 $yg5
+    gatevia $x5 $yg5 $l5
     hwire m3 $yg5 [lindex $cols5 0] [lindex $cols5 end]
     label_at $gate m3 $x5 $yg5
-    via 2 $x7 [expr {$ys - [gatey $wf7]}]
+    gatevia $x7 [expr {$ys - [gatey $wf7]}] $l7
     set ystep($s) [expr {$ys - 0.45}]
     set xstep($s) [lindex $cols7 [expr {$s < 0 ? "end-1" : 1}]]
     hwire m3 $ystep($s) [lindex $cols7 1] [lindex $cols7 end-1]
@@ -627,7 +656,7 @@ foreach {s gate} {-1 ctrl 1 sink_ref} {
 }
 set ylr [expr {$ys - [gatey $wf7]}]
 bus -1 lr $ylr $xg7(1)
-set y [expr {$ys - max([gatey $wf5], [gatey $wf7]) - 0.6}]
+set y [expr {$ys - $vs}]
 
 # ----------------------------------------------------------------------------
 # input resistors R4 (in to vss) and R5 (in to the switch M7)
@@ -644,7 +673,7 @@ foreach s {-1 1} {
     lassign [dict get $ends a] west east
     if {$s > 0} {lassign [list $east $west] west east}
     lead $east $head [expr {$head - 1.0}]
-    hwire m3 [expr {$head - 1.0}] $east $xstep($s)
+    hwire m3 [expr {$head - 1.0}] $east [expr {$xstep($s) - $s * 0.6}]
     via 3 $xstep($s) [expr {$head - 1.0}]
     via 3 $xstep($s) $ystep($s)
     vwire m4 $xstep($s) $ystep($s) [expr {$head - 1.0}]
@@ -679,7 +708,7 @@ proc uplink {s net x y} {
     rect m5 [expr {$xt - 0.5}] [expr {$y - 1.3}] [expr {$xt + 0.5}] [expr {$y + 0.5}]
     rect via5 [expr {$xt - 0.31}] [expr {$y - 0.31}] [expr {$xt + 0.31}] [expr {$y + 0.31}]
     via 4 $xt [expr {$y - 0.9}]
-    tap $s $net [expr {$y - 0.9}]
+    reach $s $net [expr {$y - 0.9}]
 }
 # a bottom plate to its trunk on Metal5
 proc downlink {s net x y} {
@@ -687,7 +716,7 @@ proc downlink {s net x y} {
     set xt $tx($s,$net)
     rect m5 $x [expr {$y - 0.5}] [expr {$xt + $s * 0.3}] [expr {$y + 0.5}]
     via 4 $xt $y
-    tap $s $net $y
+    reach $s $net $y
 }
 
 # degeneration halves on the axis, bottom plates on opposite sources
@@ -711,11 +740,11 @@ set ytop [expr {$yb - $w / 2.0 - 0.6 - 3.6}]
 set yc [expr {$ytop - $plate}]
 place $cf 0 $yc
 set xt $tx(1,ref)
-rect m6 [expr {$xt - 0.82}] [expr {$yc + $w / 2.0 - 0.2 - 0.1}] [expr {$xt + 0.82}] [expr {$ytop + 2.2}]
+rect m6 [expr {$xt - 0.82}] [expr {$yc + $w / 2.0 - 0.2 - 0.1}] [expr {$xt + 0.82}] [expr {$ytop + 2.6}]
 rect m5 [expr {$xt - 0.5}] [expr {$ytop + 0.9}] [expr {$xt + 0.5}] [expr {$ytop + 2.7}]
 rect via5 [expr {$xt - 0.31}] [expr {$ytop + 1.9 - 0.31}] [expr {$xt + 0.31}] [expr {$ytop + 1.9 + 0.31}]
 via 4 $xt [expr {$ytop + 1.1}]
-tap 1 ref [expr {$ytop + 1.1}]
+reach 1 ref [expr {$ytop + 1.1}]
 downlink 1 vdd $plate [expr {$yc - 2.0}]
 
 # ----------------------------------------------------------------------------
