@@ -95,13 +95,16 @@ proc ring {x1 y1 x2 y2} {
     sg13g2::subconn_guard_draw
 }
 
-# device cells from the kit's generators, drawn once for each size
-proc fet {type wf l nf guard} {
-    set name ${type}_[string map {. p} "${wf}_${l}_${nf}_$guard"]
+# device cells from the kit's generators, drawn once for each size.
+# The Metal2 on sources and drains reaches only as far as the straps at +-reach,
+# because it couples every drain to its neighbouring sources.
+proc fet {type wf l nf guard reach} {
+    set contact [expr {$l < 0.42 ? $wf - 0.36 : $wf - 0.15}]
+    set cover [expr {min(int(ceil(200 * ($reach - 0.045) / $contact)), $l < 0.42 ? 100 : 80)}]
+    set name ${type}_[string map {. p} "${wf}_${l}_${nf}_${guard}_$cover"]
     if {[cellname list exists $name] eq 0} {
         load $name
         box values 0 0 0 0
-        set cover [expr {$l < 0.42 ? 100 : 80}]
         sg13g2::sg13_lv_${type}_draw [dict merge [sg13g2::sg13_lv_${type}_defaults] \
             [list w $wf l $l nf $nf guard $guard conn_gates 1 doports 0 viasrc $cover viadrn $cover]]
         load core
@@ -224,20 +227,22 @@ proc size {group key} {upvar #0 $group sizes; dict get $sizes $key}
 load core
 
 # unit cells and their pitches
+array set reach {m1 0.825 m2 0.825 m3 0.6 m12 0.78}
 foreach {key group} {m1 fcg m2 fcg m3 fcg m12 postamp} {
     lassign [size $group $key] w l nf
     set wf($key) [expr {double($w) / $nf}]
     set len($key) $l
-    set unit($key) [fet nmos $wf($key) $l 2 0]
+    set unit($key) [fet nmos $wf($key) $l 2 0 $reach($key)]
     set upitch($key) [expr {2 * ($l + 0.38) + 0.55}]
     set order($key) [centroid [expr {$nf / 2}]]
     set rowhalf($key) [expr {[string length $order($key)] * $upitch($key) / 2.0 + 0.45}]
 }
 
 # trunks on Metal4 beside the matched rows, inner to outer
-set x0 [expr {max($rowhalf(m1), $rowhalf(m2), $rowhalf(m3), $rowhalf(m12)) + 1.2}]
-set trunks(-1) {out g1 x in sp outn r1b lr vss vdd}
-set trunks(1) {out ref g1 x in sn outp r1b vss vdd}
+set x0 [expr {max($rowhalf(m1), $rowhalf(m2), $rowhalf(m3), $rowhalf(m12)) + 1.8}]
+# an empty track on either side of fcg_out and fcg_rep
+set trunks(-1) {out - g1 x in sp outn r1b lr vss vdd}
+set trunks(1) {out - ref g1 x in sn outp r1b vss vdd}
 foreach s {-1 1} {
     set k 0
     foreach net $trunks($s) {
@@ -278,7 +283,7 @@ set n [expr {2 * int(ceil($l / (2.0 * $segment)))}]
 set piece(rf) [list $w [ongrid [expr {double($l) / $n}]] $n]
 
 set tallest 0
-foreach name {r1 r2 r3 r1b rf} {
+foreach name {r1 r2 r3 r1b} {
     lassign $piece($name) w l n
     set tallest [expr {max($tallest, $l)}]
 }
@@ -319,7 +324,7 @@ set vddright $rowedge
 
 foreach s {-1 1} {
     set at [expr {[span r1] / 2.0 + 1.0}]
-    foreach {name near far} {r3 vdd g1 r2 vdd x r1b out r1b} {
+    foreach {name near far} {r1b out r1b r3 vdd g1 r2 vdd x} {
         set width [span $name]
         set x [expr {$s * ($at + $width / 2.0)}]
         set ends [stripes $name $x $head]
@@ -339,16 +344,6 @@ foreach s {-1 1} {
     set outer($s) $at
 }
 
-# the replica low-pass resistor at the right end
-set width [span rf]
-set x [expr {$outer(1) + $width / 2.0}]
-set ends [stripes rf $x $head]
-lassign [dict get $ends a] west east
-lead $west $head [expr {$head - 1.0}]
-hwire m3 [expr {$head - 1.0}] $west $tx(1,out)
-lead $east $head [expr {$head - 3.0}]
-bus 1 ref [expr {$head - 3.0}] $east
-set outer(1) [expr {$outer(1) + $width + 1.0}]
 
 # vdd along the whole row
 set yvdd [expr {$head - 0.5}]
@@ -372,9 +367,9 @@ lassign [size fcg m6] w6 l6 nf6
 set wf9 [expr {double($w9) / $nf9}]
 set wf8 [expr {double($w8) / $nf8}]
 set wf6 [expr {double($w6) / $nf6}]
-set c9 [fet nmos $wf9 $l9 $nf9 1]
-set c8 [fet pmos $wf8 $l8 $nf8 1]
-set c6 [fet pmos $wf6 $l6 $nf6 1]
+set c9 [fet nmos $wf9 $l9 $nf9 1 0.36]
+set c8 [fet pmos $wf8 $l8 $nf8 1 0.36]
+set c6 [fet pmos $wf6 $l6 $nf6 1 1.41]
 lassign [halfsize $c9] h9 v9
 lassign [halfsize $c8] h8 v8
 lassign [halfsize $c6] h6 v6
@@ -508,7 +503,24 @@ bus 1 out [expr {$y - 0.225}] $b1
 bus 1 g1 [expr {$y - $yg}] $b1
 set y [expr {$y - $half(m1) - 0.6}]
 
+# post-amplifier pair: gates fcg_out and fcg_ref, drains outn and outp, sources sp and sn
+set y [expr {$y - $half(m12)}]
+set xs [pairrow m12 $y]
+strap m12 $y $xs {a {1 0.63 0.21} b {-1 -0.63 -0.21}}
+set yg [gatey $wf(m12)]
+lassign [extent $xs a] a1 a2
+lassign [extent $xs b] b1 b2
+set p [expr {$len(m12) + 0.38}]
+bus -1 sp [expr {$y + 0.63}] [expr {$a2 + $p}]
+bus -1 outn [expr {$y + 0.21}] $a2
+bus -1 out [expr {$y + $yg}] $a2
+bus 1 sn [expr {$y - 0.63}] [expr {$b1 - $p}]
+bus 1 outp [expr {$y - 0.21}] $b1
+bus 1 ref [expr {$y - $yg}] $b1
+set y [expr {$y - $half(m12) - 0.6}]
+
 # M3 of both paths: gate x, drain g1, source vss
+set ycaps $y
 set y [expr {$y - $half(m3)}]
 set xs [pairrow m3 $y]
 strap m3 $y $xs {a {1 0 0.45} b {-1 0 -0.45}}
@@ -543,27 +555,11 @@ hwire m3 [expr {$y + $yg}] [expr {min($a1, $b1)}] [expr {max($a2, $b2)}]
 label_at vb m3 0 [expr {$y + $yg}]
 set y [expr {$y - $half(m2) - 0.6}]
 
-# post-amplifier pair: gates fcg_out and fcg_ref, drains outn and outp, sources sp and sn
-set y [expr {$y - $half(m12)}]
-set xs [pairrow m12 $y]
-strap m12 $y $xs {a {1 0.63 0.21} b {-1 -0.63 -0.21}}
-set yg [gatey $wf(m12)]
-lassign [extent $xs a] a1 a2
-lassign [extent $xs b] b1 b2
-set p [expr {$len(m12) + 0.38}]
-bus -1 sp [expr {$y + 0.63}] [expr {$a2 + $p}]
-bus -1 outn [expr {$y + 0.21}] $a2
-bus -1 out [expr {$y + $yg}] $a2
-bus 1 sn [expr {$y - 0.63}] [expr {$b1 - $p}]
-bus 1 outp [expr {$y - 0.21}] $b1
-bus 1 ref [expr {$y - $yg}] $b1
-set y [expr {$y - $half(m12) - 0.6}]
-
 # ----------------------------------------------------------------------------
 # tails of the post-amplifier, mirrored about the axis
 lassign [size postamp m34] w l nf
 set wft [expr {double($w) / $nf}]
-set ct [fet nmos $wft $l $nf 1]
+set ct [fet nmos $wft $l $nf 1 0.6]
 lassign [halfsize $ct] ht vt
 set yt [expr {$y - $vt - 0.5}]
 foreach {s net} {-1 sp 1 sn} {
@@ -589,7 +585,7 @@ foreach name {r12 r3} {
     set n [expr {2 * int(ceil($l / (2.0 * $segment)))}]
     set piece($name) [list $w [ongrid [expr {double($l) / $n}]] $n]
 }
-set tallest [expr {max([lindex $piece(r12) 1], [lindex $piece(r3) 1])}]
+set tallest [expr {max([lindex $piece(r12) 1], [lindex $piece(r3) 1], [lindex $piece(rf) 1])}]
 set head [expr {$y - $tallest - 1.6}]
 set ends [stripes r3 0 $head]
 lassign [dict get $ends a] west east
@@ -609,12 +605,22 @@ foreach {s net} {-1 outn 1 outp} {
     bus $s vdd [expr {$head - 2.0}] $west
     set edgepa($s) [expr {$s * ($at + [span r12] + 0.6)}]
 }
+
+# the replica low-pass resistor beside the load of outp
+set x [expr {$edgepa(1) + 0.4 + [span rf] / 2.0}]
+set ends [stripes rf $x $head]
+lassign [dict get $ends a] west east
+lead $west $head [expr {$head - 3.0}]
+bus 1 out [expr {$head - 3.0}] $west
+lead $east $head [expr {$head - 3.5}]
+bus 1 ref [expr {$head - 3.5}] $east
+set edgepa(1) [expr {$edgepa(1) + [span rf] + 1.0}]
 ring $edgepa(-1) [expr {$head - 1.0}] $edgepa(1) [expr {$head + $tallest + 1.4}]
 set yvss [expr {$head - 2.5}]
 bus -1 vss $yvss $edgepa(-1)
 via 1 $edgepa(-1) $yvss 3
 vwire m1 $edgepa(-1) $yvss [expr {$head - 1.0}] 0.16
-set y [expr {$yvss - 1.0}]
+set y [expr {$head - 4.5}]
 
 # ----------------------------------------------------------------------------
 # DC sinks M5 and the low-range switch M7
@@ -622,8 +628,8 @@ lassign [size fcg m5] w5 l5 nf5
 lassign [size fcg m7] w7 l7 nf7
 set wf5 [expr {double($w5) / $nf5}]
 set wf7 [expr {double($w7) / $nf7}]
-set c5 [fet nmos $wf5 $l5 $nf5 1]
-set c7 [fet nmos $wf7 $l7 $nf7 1]
+set c5 [fet nmos $wf5 $l5 $nf5 1 0.6]
+set c7 [fet nmos $wf7 $l7 $nf7 1 0.6]
 lassign [halfsize $c5] h5 v5
 lassign [halfsize $c7] h7 v7
 set vs [expr {max($v5, $v7) + 0.5}]
@@ -723,7 +729,7 @@ proc downlink {s net x y} {
 lassign [size postamp c1] w l
 set c1 [cmim $w $l]
 set plate [expr {$w / 2.0 + 0.6}]
-set ya [expr {$yt + [gatey $wft] + 0.6 - $plate}]
+set ya [expr {$ycaps - $plate}]
 set yb [expr {$ya - 2 * $plate - 1.0}]
 place $c1 0 $ya
 place $c1 0 $yb
@@ -751,7 +757,7 @@ downlink 1 vdd $plate [expr {$yc - 2.0}]
 # trunks
 foreach s {-1 1} {
     foreach net $trunks($s) {
-        if {[llength $ty($s,$net)] > 1} {
+        if {$net ne "-" && [llength $ty($s,$net)] > 1} {
             vwire m4 $tx($s,$net) [tcl::mathfunc::min {*}$ty($s,$net)] [tcl::mathfunc::max {*}$ty($s,$net)]
         }
     }
