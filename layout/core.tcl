@@ -240,9 +240,9 @@ foreach {key group} {m1 fcg m2 fcg m3 fcg m12 postamp} {
 
 # trunks on Metal4 beside the matched rows, inner to outer
 set x0 [expr {max($rowhalf(m1), $rowhalf(m2), $rowhalf(m3), $rowhalf(m12)) + 1.8}]
-# an empty track on either side of fcg_out and fcg_rep
-set trunks(-1) {out - g1 x in sp outn r1b lr vss vdd}
-set trunks(1) {out - ref g1 x in sn outp r1b vss vdd}
+# empty tracks beside the fast nets
+set trunks(-1) {out - g1 - x - in vss sp lr - outn - r1b - vdd}
+set trunks(1) {out - ref g1 - x - in vss sn - outp - r1b - vdd}
 foreach s {-1 1} {
     set k 0
     foreach net $trunks($s) {
