@@ -310,7 +310,7 @@ foreach s {-1 1} {
 }
 
 set yvdd [expr {$head - 0.5}]
-hwire m3 $yvdd $tx(-1,vdd) $tx(1,vdd) 0.3
+hwire m3 $yvdd [expr {min($edge(-1), $tx(-1,vdd))}] [expr {max($edge(1), $tx(1,vdd))}] 0.3
 tap -1 vdd $yvdd
 tap 1 vdd $yvdd
 label_at vdd m3 0 $yvdd
@@ -328,7 +328,8 @@ lassign [fingering fcg m8] wf8 l8 nf8
 lassign [fingering fcg m6] wf6 l6 nf6
 set c9 [fet nmos $wf9 $l9 $nf9 1 0.36]
 set c8 [fet pmos $wf8 $l8 $nf8 1 0.36]
-set c6 [fet pmos $wf6 $l6 $nf6 1 1.41]
+set y6 [expr {min(1.26, $wf6 / 2.0 - 0.285)}]
+set c6 [fet pmos $wf6 $l6 $nf6 1 [expr {$y6 + 0.15}]]
 lassign [halfsize $c9] h9 v9
 lassign [halfsize $c8] h8 v8
 lassign [halfsize $c6] h6 v6
@@ -358,9 +359,9 @@ foreach s {-1 1} {
         via 1 $x [expr {$ysw - 0.63}] 3
     }
     bus $s vdd [expr {$ysw - 0.63}] [expr {$x6 + $s * ($h6 - 0.46)}]
-    fingers $x6 $ysw $nf6 $l6 1.26 -1.26
-    hwire m3 [expr {$ysw + 1.26}] [lindex $cols6 0] [lindex $cols6 end]
-    bus $s r1b [expr {$ysw - 1.26}] [lindex $cols6 1] [lindex $cols6 end-1]
+    fingers $x6 $ysw $nf6 $l6 $y6 -$y6
+    hwire m3 [expr {$ysw + $y6}] [lindex $cols6 0] [lindex $cols6 end]
+    bus $s r1b [expr {$ysw - $y6}] [lindex $cols6 1] [lindex $cols6 end-1]
 
     # low_range_b, up to the gate of M6 on Metal4
     set inner9 [lindex $cols9 [expr {$s < 0 ? "end" : 0}]]
