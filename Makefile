@@ -5,7 +5,7 @@ PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist layout benches test check clean
+.PHONY: all netlist layout plot benches test check clean
 .DELETE_ON_ERROR:
 
 all: netlist benches
@@ -33,6 +33,14 @@ build/layout/core.gds: layout/core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl >build/layout/core.log 2>&1
 	test -s $@
+
+# the klayout module is in the kit's Python
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+plot: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
 benches: netlist
 	@for bench in $(BENCHES); do \
