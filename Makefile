@@ -34,7 +34,7 @@ build/layout/core.gds: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl >build/layout/core.log 2>&1
 	test -s $@
 
-# the klayout module is in the kit's Python
+# the klayout module is installed for PYTHON_EXE
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 plot: doc/core_layout.png
