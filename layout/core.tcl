@@ -1,7 +1,8 @@
 # device sizes
 # fets: total width, length, fingers; rsil: width, length; cap_cmim: width, length.
-# m3 and m12 have 4 and 12 fingers where the schematics have 2 and 15, so that each
-# path gets an even number of two-finger units; lvs compares the total width only.
+# m3, m8 and m12 have 4, 2 and 12 fingers where the schematics have 2, 1 and 15: m3 and
+# m12 so that each path gets an even number of two-finger units, m8 so that its fingers
+# are as wide as m9's. lvs compares the total width only.
 set fcg {
     m1 {20 0.13 4}
     m2 {32 0.13 8}
@@ -222,7 +223,6 @@ proc lead {x head y} {
     via 2 $x $y
 }
 
-# ----------------------------------------------------------------------------
 load core
 
 # matched rows of two-finger units
@@ -271,7 +271,6 @@ proc bus {s net y args} {
 
 set y 0
 
-# ----------------------------------------------------------------------------
 # loads from vdd: R1 of both paths interleaved on the axis, R1B, R3 and R2 beside
 set tallest 0
 foreach key {fcg.r1 fcg.r1b fcg.r2 fcg.r3} {set tallest [expr {max($tallest, [lindex $piece($key) 1])}]}
@@ -321,7 +320,6 @@ via 1 $edge(-1) $yvss 3
 vwire m1 $edge(-1) $yvss [expr {$head - 1.0}] 0.16
 set y [expr {$yvss - 1.0}]
 
-# ----------------------------------------------------------------------------
 # range switch: M9 and M8 drive low_range_b, the gate of M6 to R1B
 lassign [fingering fcg m9] wf9 l9 nf9
 lassign [fingering fcg m8] wf8 l8 nf8
@@ -385,7 +383,6 @@ bus -1 lr [expr {$ysw + [gatey $wf9]}] $edge(1)
 label_at low_range m3 0 [expr {$ysw + [gatey $wf9]}]
 set y [expr {$ysw - $v}]
 
-# ----------------------------------------------------------------------------
 # matched rows: a the signal path to the left, b the replica to the right, d dummies
 proc matched {key y} {
     global unit upitch order rowhalf width len
@@ -465,7 +462,6 @@ hwire m3 [expr {$y + [gatey $width(m2)]}] [expr {min($a1, $b1)}] [expr {max($a2,
 label_at vb m3 0 [expr {$y + [gatey $width(m2)]}]
 set y [expr {$y - [gap m2] - 0.6}]
 
-# ----------------------------------------------------------------------------
 # tails of the post-amplifier, mirrored about the axis
 lassign [fingering postamp m34] wf l nf
 set tail [fet nmos $wf $l $nf 1 0.6]
@@ -486,7 +482,6 @@ hwire m3 $ygt [expr {-$h - 0.3}] [expr {$h + 0.3}]
 label_at nb_pa m3 0 $ygt
 set y [expr {$yt - $v - 0.5}]
 
-# ----------------------------------------------------------------------------
 # post-amplifier loads and degeneration, and the replica low-pass resistor
 set tallest [expr {max([lindex $piece(postamp.r12) 1], [lindex $piece(postamp.r3) 1], [lindex $piece(lowpass.rf) 1])}]
 set head [expr {$y - $tallest - 1.6}]
@@ -517,7 +512,6 @@ via 1 $edge(-1) [expr {$head - 2.5}] 3
 vwire m1 $edge(-1) [expr {$head - 2.5}] [expr {$head - 1.0}] 0.16
 set y [expr {$head - 4.5}]
 
-# ----------------------------------------------------------------------------
 # DC sinks M5, and M7 that switches R5 in
 lassign [fingering fcg m5] wf5 l5 nf5
 lassign [fingering fcg m7] wf7 l7 nf7
@@ -552,7 +546,6 @@ foreach {s gate} {-1 ctrl 1 sink_ref} {
 bus -1 lr [expr {$ys - [gatey $wf7]}] $edge(1)
 set y [expr {$ys - $v}]
 
-# ----------------------------------------------------------------------------
 # input resistors: R5 to M7 on the inside, R4 to vss outside
 set tallest [expr {max([lindex $piece(fcg.r4) 1], [lindex $piece(fcg.r5) 1])}]
 set head [expr {$y - $tallest - 1.6}]
@@ -578,7 +571,6 @@ bus -1 vss [expr {$head - 2.5}] $edge(-1)
 via 1 $edge(-1) [expr {$head - 2.5}] 3
 vwire m1 $edge(-1) [expr {$head - 2.5}] [expr {$head - 1.0}] 0.16
 
-# ----------------------------------------------------------------------------
 # capacitors, on Metal5 and TopMetal1 over the lower rows
 
 # top plate to its trunk: TopMetal1, TopVia1, a Metal5 island and Via4
@@ -626,7 +618,6 @@ via 4 $xt [expr {$ytop + 1.1}]
 extend 1 ref [expr {$ytop + 1.1}]
 downlink 1 vdd $plate [expr {$yc - 2.0}]
 
-# ----------------------------------------------------------------------------
 # trunks and ports
 foreach s {-1 1} {
     foreach net $trunks($s) {
