@@ -5,10 +5,10 @@ PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist benches report test check clean
+.PHONY: all netlist layout plot benches report test check clean
 .DELETE_ON_ERROR:
 
-all: netlist benches
+all: netlist layout benches
 
 netlist: $(NETLISTS) build/netlist/core_lvs.spice
 
@@ -23,6 +23,24 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 # the core as the layout draws it, with the cells below it
 build/netlist/core_lvs.spice: build/netlist/fcg.spice build/netlist/postamp.spice build/netlist/core.spice
 	cat $^ >$@
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl >build/layout/core.log 2>&1
+	test -s $@
+
+# the klayout module is installed for PYTHON_EXE
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+plot: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
 benches: netlist
 	@for bench in $(BENCHES); do \
@@ -40,7 +58,7 @@ report: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlist test
+check: netlist layout test
 	@status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || status=1; \

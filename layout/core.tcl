@@ -1,0 +1,635 @@
+# device sizes
+# fets: total width, length, fingers; rsil: width, length; cap_cmim: width, length.
+# m3, m8 and m12 have 4, 2 and 12 fingers where the schematics have 2, 1 and 15: m3 and
+# m12 so that each path gets an even number of two-finger units, m8 so that its fingers
+# are as wide as m9's. lvs compares the total width only.
+set fcg {
+    m1 {20 0.13 4}
+    m2 {32 0.13 8}
+    m3 {14 0.13 4}
+    m5 {60 0.7 12}
+    m6 {16 0.13 4}
+    m7 {20 0.13 4}
+    m8 {2 0.13 2}
+    m9 {1 0.13 1}
+    r1 {1 60}
+    r1b {2 3}
+    r2 {0.5 80}
+    r3 {0.5 44}
+    r4 {2 42}
+    r5 {2 20}
+}
+set postamp {
+    m12 {30 0.18 12}
+    m34 {80 0.5 20}
+    r12 {1 42}
+    r3 {1 20.36}
+    c1 {10 10}
+}
+set lowpass {
+    rf {0.5 178}
+    cf {36.5 36.5}
+}
+
+# longest rsil segment
+set segment 12
+# Metal4 trunk pitch
+set pitch 0.6
+
+# drawing, in um
+proc ongrid {v} {format %.3f [expr {round($v * 200) / 200.0}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [ongrid [expr {min($x1, $x2)}]]um [ongrid [expr {min($y1, $y2)}]]um \
+        [ongrid [expr {max($x1, $x2)}]]um [ongrid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {w 0.2}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {w 0.2}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# odd metals run across, even metals up and down
+proc pad {metal x y {long 0.15} {short 0.1}} {
+    if {$metal == 1} {
+        rect m1 [expr {$x - 0.155}] [expr {$y - 0.155}] [expr {$x + 0.155}] [expr {$y + 0.155}]
+    } elseif {$metal % 2} {
+        rect m$metal [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
+    } else {
+        rect m$metal [expr {$x - $short}] [expr {$y - $long}] [expr {$x + $short}] [expr {$y + $long}]
+    }
+}
+
+proc cut {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# via stack; the metals in between get pads of the minimum area
+proc via {from x y {to 0}} {
+    if {!$to} {set to [expr {$from + 1}]}
+    for {set metal $from} {$metal <= $to} {incr metal} {
+        if {$metal == $from || $metal == $to} {pad $metal $x $y} else {pad $metal $x $y 0.25 0.15}
+    }
+    for {set metal $from} {$metal < $to} {incr metal} {cut via$metal $x $y}
+}
+
+# Metal2 across the gate contacts on either side, so that no notch is left
+proc gatevia {x y l} {
+    set half [expr {max($l / 2.0 + 0.29, 0.3)}]
+    rect m2 [expr {$x - $half}] [expr {$y - 0.145}] [expr {$x + $half}] [expr {$y + 0.145}]
+    cut via2 $x $y
+    pad 3 $x $y
+}
+
+proc place {cell x y} {
+    getcell $cell child 0 0 parent [ongrid $x]um [ongrid $y]um
+}
+
+proc ring {x1 y1 x2 y2} {
+    box [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
+    sg13g2::subconn_guard_draw
+}
+
+proc label_at {name layer x y} {
+    box [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
+    label $name c $layer
+}
+
+# device cells from the kit's generators, one for each size
+proc generate {name generator parameters} {
+    if {[cellname list exists $name] eq 0} {
+        load $name
+        box values 0 0 0 0
+        sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $parameters {doports 0}]
+        load core
+    }
+    return $name
+}
+
+# Metal2 on sources and drains reaches only to the straps at +-reach, because
+# every drain couples through it to the sources beside.
+proc fet {type wf l nf guard reach} {
+    set contact [expr {$l < 0.42 ? $wf - 0.36 : $wf - 0.15}]
+    set cover [expr {min(int(ceil(200 * ($reach - 0.045) / $contact)), $l < 0.42 ? 100 : 80)}]
+    generate ${type}_[string map {. p} "${wf}_${l}_${nf}_${guard}_$cover"] sg13_lv_$type \
+        [list w $wf l $l nf $nf guard $guard conn_gates 1 viasrc $cover viadrn $cover]
+}
+
+proc rsil {w l nx} {
+    generate rsil_[string map {. p} "${w}_${l}_$nx"] rsil [list w $w l $l nx $nx guard 0 bar 0]
+}
+
+proc cmim {w l} {
+    generate cmim_[string map {. p} "${w}_$l"] cap_cmim [list w $w l $l]
+}
+
+# half width and half height; a generated guard ring lies 0.46 inside them
+proc halfsize {cell} {
+    load $cell
+    select top cell
+    lassign [select bbox] x1 y1 x2 y2
+    load core
+    list [expr {($x2 - $x1) / 2.0}] [expr {($y2 - $y1) / 2.0}]
+}
+
+proc size {group key} {upvar #0 $group sizes; dict get $sizes $key}
+
+# finger width, length and fingers
+proc fingering {group key} {
+    lassign [size $group $key] w l nf
+    list [expr {double($w) / $nf}] $l $nf
+}
+
+proc gatey {wf} {expr {$wf / 2.0 + 0.22}}
+
+# contact columns of a fet at x, west to east
+proc columns {x nf l} {
+    set found {}
+    for {set i 0} {$i <= $nf} {incr i} {lappend found [expr {$x + ($i - $nf / 2.0) * ($l + 0.38)}]}
+    return $found
+}
+
+# Via2 from each contact column to the strap of its net, even or odd
+proc fingers {x y nf l even odd} {
+    set i 0
+    foreach column [columns $x $nf $l] {
+        set slot [expr {$i % 2 ? $odd : $even}]
+        if {$slot ne ""} {via 2 $column [expr {$y + $slot}]}
+        incr i
+    }
+}
+
+# rsil: an even number of segments, so both ends of a chain are at the bottom
+foreach group {fcg postamp lowpass} {
+    foreach {key value} [set $group] {
+        if {[string match r* $key]} {
+            lassign $value w l
+            set n [expr {2 * int(ceil($l / (2.0 * $segment)))}]
+            set piece($group.$key) [list $w [ongrid [expr {double($l) / $n}]] $n]
+        }
+    }
+}
+
+proc span {key {times 1}} {
+    global piece
+    lassign $piece($key) w l n
+    expr {$times * $n * ($w + 0.18) + 0.36}
+}
+
+# segments joined alternately at top and bottom; returns the two ends of each letter's chain
+proc chain {x bottom w l order} {
+    set n [string length $order]
+    set pitch [expr {$w + 0.18}]
+    set top [expr {$bottom + $l + 0.4}]
+    set ends {}
+    foreach letter [lsort -unique [split $order ""]] {
+        set stripes {}
+        for {set i 0} {$i < $n} {incr i} {
+            if {[string index $order $i] eq $letter} {lappend stripes [expr {$x + ($i - ($n - 1) / 2.0) * $pitch}]}
+        }
+        for {set k 0} {$k < [llength $stripes] - 1} {incr k} {
+            lassign [lrange $stripes $k [expr {$k + 1}]] a b
+            set y [expr {$k % 2 ? $bottom : $top}]
+            if {abs($b - $a - $pitch) < 0.01} {
+                rect m2 [expr {$a - $w / 2 + 0.07}] [expr {$y - 0.145}] [expr {$b + $w / 2 - 0.07}] [expr {$y + 0.145}]
+            } else {
+                foreach end [list $a $b] {cut via2 $end $y; pad 3 $end $y}
+                hwire m3 $y $a $b
+            }
+        }
+        lappend ends $letter [list [lindex $stripes 0] [lindex $stripes end]]
+    }
+    return $ends
+}
+
+# an rsil at x with its lower heads at head; the ends come back west first
+proc stripes {key x head {order ""}} {
+    global piece
+    lassign $piece($key) w l n
+    if {$order eq ""} {set order [string repeat a $n]}
+    place [rsil $w $l [string length $order]] $x [expr {$head + $l / 2.0 + 0.2}]
+    chain $x $head $w $l $order
+}
+
+# a lower head down to the strap at y
+proc lead {x head y} {
+    vwire m2 $x $head $y
+    via 2 $x $y
+}
+
+load core
+
+# matched rows of two-finger units
+array set reach {m1 0.825 m2 0.825 m3 0.6 m12 0.78}
+foreach {key group} {m1 fcg m2 fcg m3 fcg m12 postamp} {
+    lassign [fingering $group $key] width($key) len($key) nf
+    set unit($key) [fet nmos $width($key) $len($key) 2 0 $reach($key)]
+    set order($key) d
+    for {set i 0} {$i < $nf / 4} {incr i} {append order($key) abba}
+    if {$nf % 4} {append order($key) ab}
+    append order($key) d
+    set upitch($key) [expr {2 * $len($key) + 1.31}]
+    set rowhalf($key) [expr {[string length $order($key)] * $upitch($key) / 2.0 + 0.45}]
+}
+
+# Metal4 trunks beside the matched rows, inner to outer, with empty tracks beside the fast nets
+set x0 [expr {max($rowhalf(m1), $rowhalf(m2), $rowhalf(m3), $rowhalf(m12)) + 1.8}]
+set trunks(-1) {out - g1 - x - in vss sp lr - outn - r1b - vdd}
+set trunks(1) {out - ref g1 - x - in vss sn - outp - r1b - vdd}
+foreach s {-1 1} {
+    set k 0
+    foreach net $trunks($s) {
+        set tx($s,$net) [expr {$s * ($x0 + $pitch * $k)}]
+        set ty($s,$net) {}
+        incr k
+    }
+}
+proc extend {s net y} {
+    global ty
+    lappend ty($s,$net) $y
+}
+proc tap {s net y} {
+    global tx
+    via 3 $tx($s,$net) $y
+    extend $s $net $y
+}
+# Metal3 from the points to the trunk, long enough for the minimum area
+proc bus {s net y args} {
+    global tx
+    set xs [list {*}$args $tx($s,$net)]
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [expr {max([tcl::mathfunc::max {*}$xs], $low + 0.6)}]
+    hwire m3 $y $low $high
+    tap $s $net $y
+}
+
+set y 0
+
+# loads from vdd: R1 of both paths interleaved on the axis, R1B, R3 and R2 beside
+set tallest 0
+foreach key {fcg.r1 fcg.r1b fcg.r2 fcg.r3} {set tallest [expr {max($tallest, [lindex $piece($key) 1])}]}
+set head [expr {$y - 1.2}]
+
+set order(r1) ""
+for {set i 0} {$i < [lindex $piece(fcg.r1) 2] / 2} {incr i} {append order(r1) abba}
+set ends [stripes fcg.r1 0 $head $order(r1)]
+foreach {letter s} {a -1 b 1} {
+    lassign [dict get $ends $letter] west east
+    set out [expr {$s < 0 ? $west : $east}]
+    set vdd [expr {$s < 0 ? $east : $west}]
+    lead $out $head [expr {$head - 1.0}]
+    bus $s out [expr {$head - 1.0}] $out
+    lead $vdd $head [expr {$head - 0.5}]
+}
+
+foreach s {-1 1} {
+    set at [expr {[span fcg.r1 2] / 2.0 + 1.0}]
+    foreach {key inner outer} {fcg.r1b out r1b fcg.r3 vdd g1 fcg.r2 vdd x} {
+        set x [expr {$s * ($at + [span $key] / 2.0)}]
+        lassign [dict get [stripes $key $x $head] a] west east
+        if {$s < 0} {lassign [list $east $west] west east}
+        foreach {net end} [list $inner $west $outer $east] {
+            set strap [dict get {vdd 0.5 out 1.0 g1 1.5 x 2.0 r1b 2.5} $net]
+            lead $end $head [expr {$head - $strap}]
+            switch $net {
+                vdd {}
+                out {hwire m3 [expr {$head - 1.0}] $end [expr {$s * ([span fcg.r1 2] / 2.0 - 0.5)}]}
+                default {bus $s $net [expr {$head - $strap}] $end}
+            }
+        }
+        set at [expr {$at + [span $key] + 1.0}]
+    }
+    set edge($s) [expr {$s * ($at - 0.4)}]
+}
+
+set yvdd [expr {$head - 0.5}]
+hwire m3 $yvdd [expr {min($edge(-1), $tx(-1,vdd))}] [expr {max($edge(1), $tx(1,vdd))}] 0.3
+tap -1 vdd $yvdd
+tap 1 vdd $yvdd
+label_at vdd m3 0 $yvdd
+ring $edge(-1) [expr {$head - 1.0}] $edge(1) [expr {$head + $tallest + 1.4}]
+set yvss [expr {$head - 3.5}]
+bus -1 vss $yvss $edge(-1)
+via 1 $edge(-1) $yvss 3
+vwire m1 $edge(-1) $yvss [expr {$head - 1.0}] 0.16
+set y [expr {$yvss - 1.0}]
+
+# range switch: M9 and M8 drive low_range_b, the gate of M6 to R1B
+lassign [fingering fcg m9] wf9 l9 nf9
+lassign [fingering fcg m8] wf8 l8 nf8
+lassign [fingering fcg m6] wf6 l6 nf6
+set c9 [fet nmos $wf9 $l9 $nf9 1 0.36]
+set c8 [fet pmos $wf8 $l8 $nf8 1 0.36]
+set y6 [expr {min(1.26, $wf6 / 2.0 - 0.285)}]
+set c6 [fet pmos $wf6 $l6 $nf6 1 [expr {$y6 + 0.15}]]
+lassign [halfsize $c9] h9 v9
+lassign [halfsize $c8] h8 v8
+lassign [halfsize $c6] h6 v6
+set v [expr {max($v6, $v8, $v9) + 0.5}]
+set ysw [expr {$y - $v}]
+foreach s {-1 1} {
+    set x6 [expr {$s * ($h6 + 0.6)}]
+    set x8 [expr {$s * (2 * $h6 + 1.6 + $h8)}]
+    set x9 [expr {$s * (2 * $h6 + 2 * $h8 + 2.4 + $h9)}]
+    place $c6 $x6 $ysw
+    place $c8 $x8 $ysw
+    place $c9 $x9 $ysw
+    set cols6 [columns $x6 $nf6 $l6]
+    set cols8 [columns $x8 $nf8 $l8]
+    set cols9 [columns $x9 $nf9 $l9]
+
+    # sources to their rings on Metal1
+    foreach {x cols h wf} [list $x6 $cols6 $h6 $wf6 $x8 $cols8 $h8 $wf8 $x9 [lindex $cols9 [expr {$s < 0 ? 0 : "end"}]] $h9 $wf9] {
+        foreach col [list [lindex $cols 0] [lindex $cols end]] {
+            set side [expr {$col < $x ? $x - $h + 0.46 : $x + $h - 0.46}]
+            rect m1 $col [expr {$ysw - $wf / 2.0 + 0.25}] $side [expr {$ysw + $wf / 2.0 - 0.25}]
+        }
+    }
+    via 1 [expr {$x9 + $s * ($h9 - 0.46)}] [expr {$ysw - 0.21}] 3
+    bus $s vss [expr {$ysw - 0.21}] [expr {$x9 + $s * ($h9 - 0.46)}]
+    foreach x [list [expr {$x8 - $s * ($h8 - 0.46)}] [expr {$x6 + $s * ($h6 - 0.46)}]] {
+        via 1 $x [expr {$ysw - 0.63}] 3
+    }
+    bus $s vdd [expr {$ysw - 0.63}] [expr {$x6 + $s * ($h6 - 0.46)}]
+    fingers $x6 $ysw $nf6 $l6 $y6 -$y6
+    hwire m3 [expr {$ysw + $y6}] [lindex $cols6 0] [lindex $cols6 end]
+    bus $s r1b [expr {$ysw - $y6}] [lindex $cols6 1] [lindex $cols6 end-1]
+
+    # low_range_b, up to the gate of M6 on Metal4
+    set inner9 [lindex $cols9 [expr {$s < 0 ? "end" : 0}]]
+    set xj [expr {$s * (2 * $h6 + 1.1)}]
+    set yg6 [expr {$ysw + [gatey $wf6]}]
+    via 2 $inner9 [expr {$ysw + 0.21}]
+    via 2 [lindex $cols8 1] [expr {$ysw + 0.21}]
+    hwire m3 [expr {$ysw + 0.21}] $inner9 $xj
+    gatevia $x6 $yg6 $l6
+    hwire m3 $yg6 $x6 $xj
+    via 3 $xj [expr {$ysw + 0.21}]
+    via 3 $xj $yg6
+    vwire m4 $xj [expr {$ysw + 0.21}] $yg6
+
+    gatevia $x8 [expr {$ysw + [gatey $wf8]}] $l8
+    gatevia $x9 [expr {$ysw + [gatey $wf9]}] $l9
+    rect m2 [expr {$x9 - 0.355}] [expr {$ysw - [gatey $wf9] - 0.145}] [expr {$x9 + 0.355}] [expr {$ysw - [gatey $wf9] + 0.145}]
+    set edge($s) [expr {$x9 + $s * $h9}]
+}
+bus -1 lr [expr {$ysw + [gatey $wf9]}] $edge(1)
+label_at low_range m3 0 [expr {$ysw + [gatey $wf9]}]
+set y [expr {$ysw - $v}]
+
+# matched rows: a the signal path to the left, b the replica to the right, d dummies
+proc matched {key y} {
+    global unit upitch order rowhalf width len
+    set n [string length $order($key)]
+    set p [expr {$len($key) + 0.38}]
+    set yg [gatey $width($key)]
+    set xs {}
+    for {set k 0} {$k < $n} {incr k} {
+        set x [expr {($k - ($n - 1) / 2.0) * $upitch($key)}]
+        set letter [string index $order($key) $k]
+        place $unit($key) $x $y
+        lappend xs $letter $x
+        # a dummy is tied to the ring on Metal1, all of it
+        if {$letter eq "d"} {
+            set side [expr {$x < 0 ? -$rowhalf($key) : $rowhalf($key)}]
+            rect m1 [expr {$x < 0 ? $x + $p + 0.15 : $x - $p - 0.15}] [expr {$y - $yg - 0.2}] $side [expr {$y + $yg + 0.2}]
+        }
+    }
+    ring -$rowhalf($key) [expr {$y - $yg - 0.75}] $rowhalf($key) [expr {$y + $yg + 0.75}]
+    return $xs
+}
+
+# straps of one letter: gate on top (1) or bottom (-1), outer columns and middle columns
+proc strap {key y xs letter s gate outer middle} {
+    global width len
+    set p [expr {$len($key) + 0.38}]
+    set yg [expr {[lindex $gate 1] * [gatey $width($key)]}]
+    set units {}
+    foreach {l x} $xs {
+        if {$l ne $letter} continue
+        fingers $x $y 2 $len($key) [lindex $outer 1] [lindex $middle 1]
+        gatevia $x [expr {$y + $yg}] $len($key)
+        lappend units $x
+    }
+    set first [tcl::mathfunc::min {*}$units]
+    set last [tcl::mathfunc::max {*}$units]
+    foreach {net slot ends} [list [lindex $gate 0] $yg [list $first $last] \
+            [lindex $outer 0] [lindex $outer 1] [list [expr {$first - $p}] [expr {$last + $p}]] \
+            [lindex $middle 0] [lindex $middle 1] [list $first $last]] {
+        if {$net ne "-"} {bus $s $net [expr {$y + $slot}] {*}$ends}
+    }
+    return [list $first $last]
+}
+
+proc gap {key} {global width; expr {[gatey $width($key)] + 0.75}}
+
+# M1: gate g1, drain fcg_out, source in
+set y [expr {$y - [gap m1]}]
+set xs [matched m1 $y]
+strap m1 $y $xs a -1 {g1 1} {in 0.675} {out 0.225}
+strap m1 $y $xs b 1 {g1 -1} {in -0.675} {out -0.225}
+set y [expr {$y - [gap m1] - 0.6 - [gap m12]}]
+
+# post-amplifier pair: gate fcg_out or fcg_ref, drain outn or outp, source sp or sn
+set xs [matched m12 $y]
+strap m12 $y $xs a -1 {out 1} {sp 0.63} {outn 0.21}
+strap m12 $y $xs b 1 {ref -1} {sn -0.63} {outp -0.21}
+set y [expr {$y - [gap m12] - 0.6}]
+set ycaps $y
+set y [expr {$y - [gap m3]}]
+
+# M3: gate x, drain g1, source vss
+set xs [matched m3 $y]
+strap m3 $y $xs a -1 {x 1} {vss 0} {g1 0.45}
+strap m3 $y $xs b 1 {x -1} {vss 0} {g1 -0.45}
+foreach s {-1 1} {
+    via 1 [expr {$s * $rowhalf(m3)}] $y 3
+    bus $s vss $y [expr {-$s * $rowhalf(m3)}]
+}
+set y [expr {$y - [gap m3] - 0.6 - [gap m2]}]
+
+# M2: gate vb, drain x, source in
+set xs [matched m2 $y]
+lassign [strap m2 $y $xs a -1 {- 1} {in 0.675} {x 0.225}] a1 a2
+lassign [strap m2 $y $xs b 1 {- 1} {in -0.675} {x -0.225}] b1 b2
+hwire m3 [expr {$y + [gatey $width(m2)]}] [expr {min($a1, $b1)}] [expr {max($a2, $b2)}]
+label_at vb m3 0 [expr {$y + [gatey $width(m2)]}]
+set y [expr {$y - [gap m2] - 0.6}]
+
+# tails of the post-amplifier, mirrored about the axis
+lassign [fingering postamp m34] wf l nf
+set tail [fet nmos $wf $l $nf 1 0.6]
+lassign [halfsize $tail] h v
+set yt [expr {$y - $v - 0.5}]
+set ygt [expr {$yt + [gatey $wf]}]
+foreach {s net} {-1 sp 1 sn} {
+    set x [expr {$s * ($h + 0.3)}]
+    set cols [columns $x $nf $l]
+    place $tail $x $yt
+    fingers $x $yt $nf $l 0 0.45
+    bus $s $net [expr {$yt + 0.45}] [lindex $cols 1] [lindex $cols end-1]
+    foreach side {-1 1} {via 1 [expr {$x + $side * ($h - 0.46)}] $yt 3}
+    bus $s vss $yt [expr {$x - $h + 0.46}] [expr {$x + $h - 0.46}]
+    gatevia $x $ygt $l
+}
+hwire m3 $ygt [expr {-$h - 0.3}] [expr {$h + 0.3}]
+label_at nb_pa m3 0 $ygt
+set y [expr {$yt - $v - 0.5}]
+
+# post-amplifier loads and degeneration, and the replica low-pass resistor
+set tallest [expr {max([lindex $piece(postamp.r12) 1], [lindex $piece(postamp.r3) 1], [lindex $piece(lowpass.rf) 1])}]
+set head [expr {$y - $tallest - 1.6}]
+lassign [dict get [stripes postamp.r3 0 $head] a] west east
+lead $west $head [expr {$head - 1.0}]
+bus -1 sp [expr {$head - 1.0}] $west
+lead $east $head [expr {$head - 1.0}]
+bus 1 sn [expr {$head - 1.0}] $east
+set at [expr {[span postamp.r3] / 2.0 + 1.0}]
+foreach {s net} {-1 outn 1 outp} {
+    lassign [dict get [stripes postamp.r12 [expr {$s * ($at + [span postamp.r12] / 2.0)}] $head] a] west east
+    if {$s > 0} {lassign [list $east $west] west east}
+    lead $east $head [expr {$head - 1.5}]
+    bus $s $net [expr {$head - 1.5}] $east
+    lead $west $head [expr {$head - 2.0}]
+    bus $s vdd [expr {$head - 2.0}] $west
+    set edge($s) [expr {$s * ($at + [span postamp.r12] + 0.6)}]
+}
+lassign [dict get [stripes lowpass.rf [expr {$edge(1) + 0.4 + [span lowpass.rf] / 2.0}] $head] a] west east
+lead $west $head [expr {$head - 3.0}]
+bus 1 out [expr {$head - 3.0}] $west
+lead $east $head [expr {$head - 3.5}]
+bus 1 ref [expr {$head - 3.5}] $east
+set edge(1) [expr {$edge(1) + [span lowpass.rf] + 1.0}]
+ring $edge(-1) [expr {$head - 1.0}] $edge(1) [expr {$head + $tallest + 1.4}]
+bus -1 vss [expr {$head - 2.5}] $edge(-1)
+via 1 $edge(-1) [expr {$head - 2.5}] 3
+vwire m1 $edge(-1) [expr {$head - 2.5}] [expr {$head - 1.0}] 0.16
+set y [expr {$head - 4.5}]
+
+# DC sinks M5, and M7 that switches R5 in
+lassign [fingering fcg m5] wf5 l5 nf5
+lassign [fingering fcg m7] wf7 l7 nf7
+set c5 [fet nmos $wf5 $l5 $nf5 1 0.6]
+set c7 [fet nmos $wf7 $l7 $nf7 1 0.6]
+lassign [halfsize $c5] h5 v5
+lassign [halfsize $c7] h7 v7
+set v [expr {max($v5, $v7) + 0.5}]
+set ys [expr {$y - $v}]
+foreach {s gate} {-1 ctrl 1 sink_ref} {
+    set x7 [expr {$s * ($h7 + 0.3)}]
+    set x5 [expr {$s * (2 * $h7 + 0.9 + $h5)}]
+    set cols5 [columns $x5 $nf5 $l5]
+    set cols7 [columns $x7 $nf7 $l7]
+    place $c7 $x7 $ys
+    place $c5 $x5 $ys
+    fingers $x7 $ys $nf7 $l7 0 -0.45
+    fingers $x5 $ys $nf5 $l5 0 0.45
+    bus $s in [expr {$ys + 0.45}] [lindex $cols5 1] [lindex $cols5 end-1]
+    set rings {}
+    foreach x [list $x7 $x5] h [list $h7 $h5] {lappend rings [expr {$x - $h + 0.46}] [expr {$x + $h - 0.46}]}
+    foreach x $rings {via 1 $x $ys 3}
+    bus $s vss $ys {*}$rings
+    gatevia $x5 [expr {$ys + [gatey $wf5]}] $l5
+    hwire m3 [expr {$ys + [gatey $wf5]}] [lindex $cols5 0] [lindex $cols5 end]
+    label_at $gate m3 $x5 [expr {$ys + [gatey $wf5]}]
+    gatevia $x7 [expr {$ys - [gatey $wf7]}] $l7
+    hwire m3 [expr {$ys - 0.45}] [lindex $cols7 1] [lindex $cols7 end-1]
+    set step($s) [lindex $cols7 [expr {$s < 0 ? "end-1" : 1}]]
+    set edge($s) $x7
+}
+bus -1 lr [expr {$ys - [gatey $wf7]}] $edge(1)
+set y [expr {$ys - $v}]
+
+# input resistors: R5 to M7 on the inside, R4 to vss outside
+set tallest [expr {max([lindex $piece(fcg.r4) 1], [lindex $piece(fcg.r5) 1])}]
+set head [expr {$y - $tallest - 1.6}]
+foreach s {-1 1} {
+    lassign [dict get [stripes fcg.r5 [expr {$s * ([span fcg.r5] / 2.0 + 0.5)}] $head] a] west east
+    if {$s > 0} {lassign [list $east $west] west east}
+    lead $east $head [expr {$head - 1.0}]
+    hwire m3 [expr {$head - 1.0}] $east [expr {$step($s) - $s * 0.6}]
+    via 3 $step($s) [expr {$head - 1.0}]
+    via 3 $step($s) [expr {$ys - 0.45}]
+    vwire m4 $step($s) [expr {$ys - 0.45}] [expr {$head - 1.0}]
+    lead $west $head [expr {$head - 1.5}]
+    bus $s in [expr {$head - 1.5}] $west
+    lassign [dict get [stripes fcg.r4 [expr {$s * ([span fcg.r5] + 1.5 + [span fcg.r4] / 2.0)}] $head] a] west east
+    if {$s > 0} {lassign [list $east $west] west east}
+    lead $east $head [expr {$head - 1.5}]
+    lead $west $head [expr {$head - 2.0}]
+    bus $s vss [expr {$head - 2.0}] $west
+    set edge($s) [expr {$s * ([span fcg.r5] + [span fcg.r4] + 2.1)}]
+}
+ring $edge(-1) [expr {$head - 1.0}] $edge(1) [expr {$head + $tallest + 1.4}]
+bus -1 vss [expr {$head - 2.5}] $edge(-1)
+via 1 $edge(-1) [expr {$head - 2.5}] 3
+vwire m1 $edge(-1) [expr {$head - 2.5}] [expr {$head - 1.0}] 0.16
+
+# capacitors, on Metal5 and TopMetal1 over the lower rows
+
+# top plate to its trunk: TopMetal1, TopVia1, a Metal5 island and Via4
+proc uplink {s net x y} {
+    global tx
+    set xt $tx($s,$net)
+    rect m6 $x [expr {$y - 0.82}] [expr {$xt + $s * 0.82}] [expr {$y + 0.82}]
+    rect m5 [expr {$xt - 0.5}] [expr {$y - 1.3}] [expr {$xt + 0.5}] [expr {$y + 0.5}]
+    rect via5 [expr {$xt - 0.31}] [expr {$y - 0.31}] [expr {$xt + 0.31}] [expr {$y + 0.31}]
+    via 4 $xt [expr {$y - 0.9}]
+    extend $s $net [expr {$y - 0.9}]
+}
+# bottom plate to its trunk on Metal5
+proc downlink {s net x y} {
+    global tx
+    set xt $tx($s,$net)
+    rect m5 $x [expr {$y - 0.5}] [expr {$xt + $s * 0.3}] [expr {$y + 0.5}]
+    via 4 $xt $y
+    extend $s $net $y
+}
+
+# degeneration halves on the axis, bottom plates on opposite sources
+lassign [size postamp c1] w l
+set plate [expr {$w / 2.0 + 0.6}]
+set ya [expr {$ycaps - $plate}]
+set yb [expr {$ya - 2 * $plate - 1.0}]
+place [cmim $w $l] 0 $ya
+place [cmim $w $l] 0 $yb
+uplink -1 sp [expr {-$w / 2.0 + 0.2}] $ya
+downlink 1 sn $plate $ya
+uplink 1 sn [expr {$w / 2.0 - 0.2}] $yb
+downlink -1 sp -$plate $yb
+
+# replica low-pass capacitor, its top plate up to fcg_ref
+set ytop [expr {$yb - $plate - 3.6}]
+lassign [size lowpass cf] w l
+set plate [expr {$w / 2.0 + 0.6}]
+set yc [expr {$ytop - $plate}]
+set xt $tx(1,ref)
+place [cmim $w $l] 0 $yc
+rect m6 [expr {$xt - 0.82}] [expr {$yc + $w / 2.0 - 0.3}] [expr {$xt + 0.82}] [expr {$ytop + 2.6}]
+rect m5 [expr {$xt - 0.5}] [expr {$ytop + 0.9}] [expr {$xt + 0.5}] [expr {$ytop + 2.7}]
+rect via5 [expr {$xt - 0.31}] [expr {$ytop + 1.59}] [expr {$xt + 0.31}] [expr {$ytop + 2.21}]
+via 4 $xt [expr {$ytop + 1.1}]
+extend 1 ref [expr {$ytop + 1.1}]
+downlink 1 vdd $plate [expr {$yc - 2.0}]
+
+# trunks and ports
+foreach s {-1 1} {
+    foreach net $trunks($s) {
+        if {$net ne "-" && [llength $ty($s,$net)] > 1} {
+            vwire m4 $tx($s,$net) [tcl::mathfunc::min {*}$ty($s,$net)] [tcl::mathfunc::max {*}$ty($s,$net)]
+        }
+    }
+}
+foreach {s net name} {-1 in in 1 in ref_in -1 outn outn 1 outp outp -1 vss vss} {
+    label_at $name m4 $tx($s,$net) [lindex $ty($s,$net) 0]
+}
+
+select top cell
+gds write build/layout/core.gds
+quit -noprompt
