@@ -31,8 +31,9 @@ set lowpass {
     cf {36.5 36.5}
 }
 
-# longest rsil segment
-set segment 12
+# longest rsil segment. Every segment adds the model's end resistance of 4.5 ohm um / w
+# at both ends, which LVS does not see (it compares the summed length), so segments are long.
+set segment 30
 # Metal4 trunk pitch
 set pitch 0.6
 
