@@ -239,10 +239,11 @@ foreach {key group} {m1 fcg m2 fcg m3 fcg m12 postamp} {
     set rowhalf($key) [expr {[string length $order($key)] * $upitch($key) / 2.0 + 0.45}]
 }
 
-# Metal4 trunks beside the matched rows, inner to outer, with empty tracks beside the fast nets
+# Metal4 trunks beside the matched rows, inner to outer, with empty tracks beside the fast nets.
+# fcg_out and fcg_rep instead drop straight down from R1 on a spine each; rep takes fcg_rep on to Rf.
 set x0 [expr {max($rowhalf(m1), $rowhalf(m2), $rowhalf(m3), $rowhalf(m12)) + 1.8}]
-set trunks(-1) {out - g1 - x - in vss sp lr - outn - r1b - vdd}
-set trunks(1) {out - ref g1 - x - in vss sn - outp - r1b - vdd}
+set trunks(-1) {g1 - x - in vss sp lr - outn - r1b - vdd}
+set trunks(1) {rep - ref g1 - x - in vss sn - outp - r1b - vdd}
 foreach s {-1 1} {
     set k 0
     foreach net $trunks($s) {
@@ -284,8 +285,10 @@ foreach {letter s} {a -1 b 1} {
     lassign [dict get $ends $letter] west east
     set out [expr {$s < 0 ? $west : $east}]
     set vdd [expr {$s < 0 ? $east : $west}]
+    set tx($s,out) $out
+    set ty($s,out) {}
     lead $out $head [expr {$head - 1.0}]
-    bus $s out [expr {$head - 1.0}] $out
+    bus $s out [expr {$head - 1.0}] $out [expr {$s * ([span fcg.r1 2] / 2.0 - 0.5)}]
     lead $vdd $head [expr {$head - 0.5}]
 }
 
@@ -314,6 +317,7 @@ hwire m3 $yvdd [expr {min($edge(-1), $tx(-1,vdd))}] [expr {max($edge(1), $tx(1,v
 tap -1 vdd $yvdd
 tap 1 vdd $yvdd
 label_at vdd m3 0 $yvdd
+bus 1 rep [expr {$head - 1.0}] $tx(1,out)
 ring $edge(-1) [expr {$head - 1.0}] $edge(1) [expr {$head + $tallest + 1.4}]
 set yvss [expr {$head - 3.5}]
 bus -1 vss $yvss $edge(-1)
@@ -503,7 +507,7 @@ foreach {s net} {-1 outn 1 outp} {
 }
 lassign [dict get [stripes lowpass.rf [expr {$edge(1) + 0.4 + [span lowpass.rf] / 2.0}] $head] a] west east
 lead $west $head [expr {$head - 3.0}]
-bus 1 out [expr {$head - 3.0}] $west
+bus 1 rep [expr {$head - 3.0}] $west
 lead $east $head [expr {$head - 3.5}]
 bus 1 ref [expr {$head - 3.5}] $east
 set edge(1) [expr {$edge(1) + [span lowpass.rf] + 1.0}]
@@ -621,13 +625,13 @@ downlink 1 vdd $plate [expr {$yc - 2.0}]
 
 # trunks and ports
 foreach s {-1 1} {
-    foreach net $trunks($s) {
+    foreach net [list out {*}$trunks($s)] {
         if {$net ne "-" && [llength $ty($s,$net)] > 1} {
             vwire m4 $tx($s,$net) [tcl::mathfunc::min {*}$ty($s,$net)] [tcl::mathfunc::max {*}$ty($s,$net)]
         }
     }
 }
-foreach {s net name} {-1 in in 1 in ref_in -1 outn outn 1 outp outp -1 vss vss} {
+foreach {s net name} {-1 in in 1 in ref_in -1 outn outn 1 outp outp -1 vss vss -1 out fcg_out 1 out fcg_rep 1 ref fcg_ref} {
     label_at $name m4 $tx($s,$net) [lindex $ty($s,$net) 0]
 }
 
