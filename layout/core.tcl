@@ -437,8 +437,8 @@ proc gap {key} {global width; expr {[gatey $width($key)] + 0.75}}
 # M1: gate g1, drain fcg_out, source in
 set y [expr {$y - [gap m1]}]
 set xs [matched m1 $y]
-strap m1 $y $xs a -1 {g1 1} {in 0.675} {out 0.225}
-strap m1 $y $xs b 1 {g1 -1} {in -0.675} {out -0.225}
+strap m1 $y $xs a -1 {g1 1} {in 0.225} {out 0.675}
+strap m1 $y $xs b 1 {g1 -1} {in -0.225} {out -0.675}
 set y [expr {$y - [gap m1] - 0.6 - [gap m12]}]
 
 # post-amplifier pair: gate fcg_out or fcg_ref, drain outn or outp, source sp or sn
@@ -461,8 +461,8 @@ set y [expr {$y - [gap m3] - 0.6 - [gap m2]}]
 
 # M2: gate vb, drain x, source in
 set xs [matched m2 $y]
-lassign [strap m2 $y $xs a -1 {- 1} {in 0.675} {x 0.225}] a1 a2
-lassign [strap m2 $y $xs b 1 {- 1} {in -0.675} {x -0.225}] b1 b2
+lassign [strap m2 $y $xs a -1 {- 1} {in 0.225} {x 0.675}] a1 a2
+lassign [strap m2 $y $xs b 1 {- 1} {in -0.225} {x -0.675}] b1 b2
 hwire m3 [expr {$y + [gatey $width(m2)]}] [expr {min($a1, $b1)}] [expr {max($a2, $b2)}]
 label_at vb m3 0 [expr {$y + [gatey $width(m2)]}]
 set y [expr {$y - [gap m2] - 0.6}]
