@@ -1,8 +1,9 @@
 # device sizes
 # fets: total width, length, fingers; rsil: width, length; cap_cmim: width, length.
-# m3, m8 and m12 have 4, 2 and 12 fingers where the schematics have 2, 1 and 15: m3 and
-# m12 so that each path gets an even number of two-finger units, m8 so that its fingers
-# are as wide as m9's. lvs compares the total width only.
+# m3, m8 and m12 have 4, 2 and 8 fingers where the schematics have 2, 1 and 15: m3 and
+# m12 so that each path gets an even number of two-finger units, m12 also so that its row
+# and every trunk beside it stay narrow, m8 so that its fingers are as wide as m9's.
+# lvs compares the total width only.
 set fcg {
     m1 {20 0.13 4}
     m2 {32 0.13 8}
@@ -20,7 +21,7 @@ set fcg {
     r5 {2 20}
 }
 set postamp {
-    m12 {30 0.18 12}
+    m12 {30 0.18 8}
     m34 {80 0.5 20}
     r12 {1 42}
     r3 {1 20.36}
