@@ -1,12 +1,12 @@
 # device sizes
 # fets: total width, length, fingers; rsil: width, length; cap_cmim: width, length.
-# m3, m8 and m12 have 4, 2 and 8 fingers where the schematics have 2, 1 and 15: m3 and
-# m12 so that each path gets an even number of two-finger units, m12 also so that its row
-# and every trunk beside it stay narrow, m8 so that its fingers are as wide as m9's.
-# lvs compares the total width only.
+# m2, m3, m8 and m12 have 4, 4, 2 and 8 fingers where the schematics have 8, 2, 1 and 15:
+# m3 and m12 so that each path gets an even number of two-finger units, m2 and m12 so that
+# their rows and the straps of x and the outputs stay short, m8 so that its fingers are as
+# wide as m9's. lvs compares the total width only.
 set fcg {
     m1 {20 0.13 4}
-    m2 {32 0.13 8}
+    m2 {32 0.13 4}
     m3 {14 0.13 4}
     m5 {60 0.7 12}
     m6 {16 0.13 4}
