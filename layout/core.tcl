@@ -1,11 +1,12 @@
 # device sizes
 # fets: total width, length, fingers; rsil: width, length; cap_cmim: width, length.
-# m3, m8 and m12 have 4, 2 and 12 fingers where the schematics have 2, 1 and 15: m3 and
-# m12 so that each path gets an even number of two-finger units, m8 so that its fingers
-# are as wide as m9's. lvs compares the total width only.
+# m2, m3, m8 and m12 have 4, 4, 2 and 8 fingers where the schematics have 8, 2, 1 and 15:
+# m3 and m12 so that each path gets an even number of two-finger units, m2 and m12 so that
+# their rows and the straps of x and the outputs stay short, m8 so that its fingers are as
+# wide as m9's. lvs compares the total width only.
 set fcg {
     m1 {20 0.13 4}
-    m2 {32 0.13 8}
+    m2 {32 0.13 4}
     m3 {14 0.13 4}
     m5 {60 0.7 12}
     m6 {16 0.13 4}
@@ -20,7 +21,7 @@ set fcg {
     r5 {2 20}
 }
 set postamp {
-    m12 {30 0.18 12}
+    m12 {30 0.18 8}
     m34 {80 0.5 20}
     r12 {1 42}
     r3 {1 20.36}
@@ -31,8 +32,9 @@ set lowpass {
     cf {36.5 36.5}
 }
 
-# longest rsil segment
-set segment 12
+# longest rsil segment. Every segment adds the model's end resistance of 4.5 ohm um / w
+# at both ends, which LVS does not see (it compares the summed length), so segments are long.
+set segment 30
 # Metal4 trunk pitch
 set pitch 0.6
 
@@ -238,10 +240,11 @@ foreach {key group} {m1 fcg m2 fcg m3 fcg m12 postamp} {
     set rowhalf($key) [expr {[string length $order($key)] * $upitch($key) / 2.0 + 0.45}]
 }
 
-# Metal4 trunks beside the matched rows, inner to outer, with empty tracks beside the fast nets
+# Metal4 trunks beside the matched rows, inner to outer, with empty tracks beside the fast nets.
+# fcg_out and fcg_rep instead drop straight down from R1 on a spine each; rep takes fcg_rep on to Rf.
 set x0 [expr {max($rowhalf(m1), $rowhalf(m2), $rowhalf(m3), $rowhalf(m12)) + 1.8}]
-set trunks(-1) {out - g1 - x - in vss sp lr - outn - r1b - vdd}
-set trunks(1) {out - ref g1 - x - in vss sn - outp - r1b - vdd}
+set trunks(-1) {g1 - x - in vss sp lr - outn - r1b - vdd}
+set trunks(1) {rep - ref g1 - x - in vss sn - outp - r1b - vdd}
 foreach s {-1 1} {
     set k 0
     foreach net $trunks($s) {
@@ -283,8 +286,10 @@ foreach {letter s} {a -1 b 1} {
     lassign [dict get $ends $letter] west east
     set out [expr {$s < 0 ? $west : $east}]
     set vdd [expr {$s < 0 ? $east : $west}]
+    set tx($s,out) $out
+    set ty($s,out) {}
     lead $out $head [expr {$head - 1.0}]
-    bus $s out [expr {$head - 1.0}] $out
+    bus $s out [expr {$head - 1.0}] $out [expr {$s * ([span fcg.r1 2] / 2.0 - 0.5)}]
     lead $vdd $head [expr {$head - 0.5}]
 }
 
@@ -313,6 +318,7 @@ hwire m3 $yvdd [expr {min($edge(-1), $tx(-1,vdd))}] [expr {max($edge(1), $tx(1,v
 tap -1 vdd $yvdd
 tap 1 vdd $yvdd
 label_at vdd m3 0 $yvdd
+bus 1 rep [expr {$head - 1.0}] $tx(1,out)
 ring $edge(-1) [expr {$head - 1.0}] $edge(1) [expr {$head + $tallest + 1.4}]
 set yvss [expr {$head - 3.5}]
 bus -1 vss $yvss $edge(-1)
@@ -432,8 +438,8 @@ proc gap {key} {global width; expr {[gatey $width($key)] + 0.75}}
 # M1: gate g1, drain fcg_out, source in
 set y [expr {$y - [gap m1]}]
 set xs [matched m1 $y]
-strap m1 $y $xs a -1 {g1 1} {in 0.675} {out 0.225}
-strap m1 $y $xs b 1 {g1 -1} {in -0.675} {out -0.225}
+strap m1 $y $xs a -1 {g1 1} {in 0.225} {out 0.675}
+strap m1 $y $xs b 1 {g1 -1} {in -0.225} {out -0.675}
 set y [expr {$y - [gap m1] - 0.6 - [gap m12]}]
 
 # post-amplifier pair: gate fcg_out or fcg_ref, drain outn or outp, source sp or sn
@@ -456,8 +462,8 @@ set y [expr {$y - [gap m3] - 0.6 - [gap m2]}]
 
 # M2: gate vb, drain x, source in
 set xs [matched m2 $y]
-lassign [strap m2 $y $xs a -1 {- 1} {in 0.675} {x 0.225}] a1 a2
-lassign [strap m2 $y $xs b 1 {- 1} {in -0.675} {x -0.225}] b1 b2
+lassign [strap m2 $y $xs a -1 {- 1} {in 0.225} {x 0.675}] a1 a2
+lassign [strap m2 $y $xs b 1 {- 1} {in -0.225} {x -0.675}] b1 b2
 hwire m3 [expr {$y + [gatey $width(m2)]}] [expr {min($a1, $b1)}] [expr {max($a2, $b2)}]
 label_at vb m3 0 [expr {$y + [gatey $width(m2)]}]
 set y [expr {$y - [gap m2] - 0.6}]
@@ -502,7 +508,7 @@ foreach {s net} {-1 outn 1 outp} {
 }
 lassign [dict get [stripes lowpass.rf [expr {$edge(1) + 0.4 + [span lowpass.rf] / 2.0}] $head] a] west east
 lead $west $head [expr {$head - 3.0}]
-bus 1 out [expr {$head - 3.0}] $west
+bus 1 rep [expr {$head - 3.0}] $west
 lead $east $head [expr {$head - 3.5}]
 bus 1 ref [expr {$head - 3.5}] $east
 set edge(1) [expr {$edge(1) + [span lowpass.rf] + 1.0}]
@@ -620,13 +626,13 @@ downlink 1 vdd $plate [expr {$yc - 2.0}]
 
 # trunks and ports
 foreach s {-1 1} {
-    foreach net $trunks($s) {
+    foreach net [list out {*}$trunks($s)] {
         if {$net ne "-" && [llength $ty($s,$net)] > 1} {
             vwire m4 $tx($s,$net) [tcl::mathfunc::min {*}$ty($s,$net)] [tcl::mathfunc::max {*}$ty($s,$net)]
         }
     }
 }
-foreach {s net name} {-1 in in 1 in ref_in -1 outn outn 1 outp outp -1 vss vss} {
+foreach {s net name} {-1 in in 1 in ref_in -1 outn outn 1 outp outp -1 vss vss -1 out fcg_out 1 out fcg_rep 1 ref fcg_ref} {
     label_at $name m4 $tx($s,$net) [lindex $ty($s,$net) 0]
 }
 
