@@ -123,3 +123,56 @@ Input stage output level at ss_hot
 ----------------------------------
 
 With R1 = 416 Ω, the ``dc`` bench put fcg_out at 0.68 V at ss_hot, and the post-amplifier tails had −11 mV of Vds − Vdsat. The vb replica ran on a mirror of iref, a fixed current, over an rsil, so V(in) rose with rsil and the input sink current stayed fixed, while R2's current fell. M1 then carried about 0.76 mA through an R1 that is 1.4 times its tt value. The vb replica now runs on 2.2 units of the constant-gm generator, whose current falls as rsil rises, so V(in) and the sink current fall at ss_hot. The same bench then gave fcg_out of 0.85 V at ss_hot, 0.89 V at ss_cold and 1.08 V at ff_cold, and the least headroom of a pair or tail is 48 mV (buffer tail, ss_hot).
+
+Kit generators draw at the origin
+---------------------------------
+
+The fet, rsil and cap_cmim generators reset the box to the origin and draw there, so every device of the first ``layout/core.tcl`` landed on the others. Each device is now drawn into a cell of its own and placed as an instance. A ``load`` of a cell name also read a ``.mag`` left by an earlier run and drew the new device over the old one, with ThickGateOx and poly errors, so the script writes GDS only and saves no ``.mag``. Procedures named ``snap``, ``drop`` and ``grid`` replaced Magic commands of the same names and were renamed.
+
+DRC of the first core layout
+----------------------------
+
+The first drawn core broke the kit's KLayout rules in several places, each mended in the script:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rules
+     - Cause
+     - Fix
+   * - M1.b, M1.d
+     - the bounding box of a guarded device reaches 0.31 µm past its ring, so the ring's vias landed outside the ring
+     - ring centre taken 0.46 µm inside the box
+   * - M2.b, M3, M4 notches
+     - 0.21 µm via pads on 0.2 µm wires left 5 nm steps (198 errors)
+     - pads as wide as their wires, one Metal2 piece over both gate contacts
+   * - M2.b at l ≥ 0.42 µm
+     - the generator's source and drain Metal2 came within 0.15 µm of the gate Metal2
+     - via coverage capped and cut back to the straps
+   * - EXTB.c
+     - the rsil generator's own guard ring sits too close to EXTBlock
+     - resistors drawn without it, one ring a row at 0.5 µm clearance
+   * - Act.b, NW.f
+     - guarded rows 0.13 µm apart
+     - rows spaced by half their heights plus 0.5 µm
+   * - TV1.d, TM1.a
+     - the top-plate tab of Cf stopped short of TopVia1's enclosure
+     - tab taken 0.42 µm past the via
+   * - M3.d
+     - strap ends and bare via pads under 0.144 µm²
+     - straps at least 0.6 µm long
+
+LVS of the first core layout
+----------------------------
+
+Two slips showed only in LVS. Straps of the long sinks and tails ran from the inner column to a trunk inside the device and left the outer fingers open, so M5 and the post-amplifier tails came out in pieces. Straps now span every column of the device. The post-amplifier's R3 and the input stage's R3 shared one key in the script's size table, so the input stage's R3 was drawn at 1 µm by 20.36 µm, and the keys are now qualified by their group.
+
+Extraction cost of the first core layout
+----------------------------------------
+
+The first extracted core gave 4.07 GHz at tt and 2.95 GHz at ss_hot on ``core_ac`` against 6.01 and 4.49 GHz for its schematic (``signoff sim signoff/core.toml core_ac``, with and without ``--schematic``). Two causes were found. Every rsil was drawn as series segments of at most 12 µm, and the kit's rsil model adds an end resistance of 4.5 Ω·µm/w at each end of every device, so R1, R2 and R3 simulated 9 to 12 % above their schematic values. Then the signal and replica devices are interdigitated, so every fast net spans its row, and the side trunks put 22 fF of wiring on fcg_out, 23 fF on x and 26 fF on each post-amplifier output. Schematic runs with added capacitance at ss_hot showed the order of harm: 17 fF on fcg_out cut ``core_ac`` from 4.49 GHz to 3.83 GHz, 22 fF on x to 4.23 GHz, and 50 fF on in changed nothing. The layout was reworked with segments of up to 30 µm, fcg_out dropped straight from R1 to M1 and the post-amplifier gates on its own Metal4 spine, drain straps of the two paths kept apart, and the post-amplifier pair and M2 in fewer, wider fingers so that the rows are narrower. The same bench then gave 4.75, 3.40 and 5.74 GHz at tt, ss_hot and ff_cold, with 14.6 fF of wiring on fcg_out and 17.8 fF on x.
+
+Shortened resistor segments refused by LVS
+------------------------------------------
+
+To absorb the end resistance of each extra segment, the segments were drawn shorter, so that their series sum would simulate at the schematic's value. LVS refused it (xsig/XR1 drawn as 56.08 µm against 60 µm), because the sign-off adds the lengths of series rsil pieces and compares the sum within 1 %. The kit's serpentine rsil (``snake 1``) stops with an empty-stack error and extracts a negative width, so it cannot replace the segments either. The fix is in the schematics, which carry every segmented resistor as the same series pieces that the layout draws, so that the schematic simulates the drawn resistance.
