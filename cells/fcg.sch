@@ -5,27 +5,23 @@ V {}
 S {}
 E {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {common gate, width capped by out cap} 40 -70 0 0 0.2 0.2 {}
+T {common gate, drain cap against share} 40 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=out}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=g1}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=in}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/rsil.sym} 200 0 0 0 {name=R1 w=1e-6 l=60e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}
-T {421 ohm, gain against fcg_out pole} 240 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 200 0 0 0 {name=R1 w=0.5e-6 l=30e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}
+T {421 ohm, narrow for less cap on out} 240 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 200 30 0 0 {name=l6 lab=out}
-C {sg13g2_pr/rsil.sym} 400 0 0 0 {name=R1B w=2e-6 l=3e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}
-T {low range 10 db down with switch} 440 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 -30 0 0 {name=l7 lab=r1b_top}
-C {lab_pin.sym} 400 30 0 0 {name=l8 lab=out}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M6 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {range switch, small drain cap} 640 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M6 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {low range load, 12 um for p1db} 640 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=low_range_b}
-C {lab_pin.sym} 620 30 0 0 {name=l11 lab=r1b_top}
+C {lab_pin.sym} 620 30 0 0 {name=l11 lab=out}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gm2 for noise, wl 4 um2 matching} 40 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M2 l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {10 bias fingers, gm2 for noise} 40 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 270 0 0 {name=l13 lab=x}
 C {lab_pin.sym} -20 300 0 0 {name=l14 lab=vb}
 C {lab_pin.sym} 20 330 0 0 {name=l15 lab=in}
@@ -34,18 +30,18 @@ C {sg13g2_pr/rsil.sym} 200 300 0 0 {name=R2 w=0.5e-6 l=80e-6 model=rsil body=sub
 T {booster first gain, 1.1 kohm} 240 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 270 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 200 330 0 0 {name=l18 lab=x}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M3 l=0.13u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M3 l=0.13u w=19.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {booster second gain} 440 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 270 0 0 {name=l19 lab=g1}
 C {lab_pin.sym} 380 300 0 0 {name=l20 lab=x}
 C {lab_pin.sym} 420 330 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 420 300 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/rsil.sym} 600 300 0 0 {name=R3 w=0.5e-6 l=44e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}
-T {low ohms keep g1 pole high} 640 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 600 300 0 0 {name=R3 w=0.5e-6 l=61e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}
+T {850 ohm, loop gain against peaking} 640 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 270 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 600 330 0 0 {name=l24 lab=g1}
-C {sg13g2_pr/rsil.sym} 0 600 0 0 {name=R4 w=2e-6 l=42e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}
-T {150 ohm input bias sink} 40 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 600 0 0 {name=R4 w=2e-6 l=44e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}
+T {155 ohm sink, out 0.9 v at ss_cold} 40 530 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 570 0 0 {name=l25 lab=in}
 C {lab_pin.sym} 0 630 0 0 {name=l26 lab=vss}
 C {sg13g2_pr/rsil.sym} 200 600 0 0 {name=R5 w=2e-6 l=20e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}
