@@ -79,7 +79,7 @@ C {lab_pin.sym} 1220 70 0 0 {name=l47 lab=ng}
 C {lab_pin.sym} 1180 100 0 0 {name=l48 lab=ng}
 C {lab_pin.sym} 1220 130 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 1220 100 0 0 {name=l50 lab=vss}
-T {one postamp pair finger} 1240 50 0 0 0.2 0.2 {}
+T {core unit, kept for the vb law} 1240 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=M13 l=0.15u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 0 {name=l51 lab=pg}
 C {lab_pin.sym} 1380 100 0 0 {name=l52 lab=ng}
@@ -102,18 +102,12 @@ C {lab_pin.sym} 1580 100 0 0 {name=l62 lab=nb_pa}
 C {lab_pin.sym} 1620 130 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1620 100 0 0 {name=l64 lab=vss}
 T {postamp tail unit, 25 ua} 1640 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=M16 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -330 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 1780 -300 0 0 {name=l66 lab=pg}
-C {lab_pin.sym} 1820 -270 0 0 {name=l67 lab=nb_buf}
-C {lab_pin.sym} 1820 -300 0 0 {name=l68 lab=vdd}
-T {two units current} 1840 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M17 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 70 0 0 {name=l69 lab=nb_buf}
 C {lab_pin.sym} 1780 100 0 0 {name=l70 lab=nb_buf}
 C {lab_pin.sym} 1820 130 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1820 100 0 0 {name=l72 lab=vss}
-T {buffer tail reference, 50 ua} 1840 50 0 0 0.2 0.2 {}
+T {buffer tail reference, 51 ua} 1840 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=M18 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -130 0 0 {name=l73 lab=pg}
 C {lab_pin.sym} 1980 -100 0 0 {name=l74 lab=su}
@@ -142,6 +136,46 @@ C {sg13g2_pr/cap_cmim.sym} 800 560 0 0 {name=C1 model=cap_cmim w=36.5e-6 l=36.5e
 C {lab_pin.sym} 800 530 0 0 {name=l97 lab=vb}
 C {lab_pin.sym} 800 590 0 0 {name=l98 lab=vss}
 T {2 pf, corner below 1 mhz} 840 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -300 0 0 {name=M16 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -330 0 0 {name=l99 lab=vdd}
+C {lab_pin.sym} 2580 -300 0 0 {name=l100 lab=pref}
+C {lab_pin.sym} 2620 -270 0 0 {name=l101 lab=stack}
+C {lab_pin.sym} 2620 -300 0 0 {name=l102 lab=vdd}
+T {20 ua from iref} 2640 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -100 0 0 {name=M22 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -130 0 0 {name=l103 lab=stack}
+C {lab_pin.sym} 2580 -100 0 0 {name=l104 lab=stack}
+C {lab_pin.sym} 2620 -70 0 0 {name=l105 lab=stack_mid}
+C {lab_pin.sym} 2620 -100 0 0 {name=l106 lab=vss}
+T {weak inversion diode} 2640 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 100 0 0 {name=M23 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 70 0 0 {name=l107 lab=stack_mid}
+C {lab_pin.sym} 2580 100 0 0 {name=l108 lab=stack_mid}
+C {lab_pin.sym} 2620 130 0 0 {name=l109 lab=vss}
+C {lab_pin.sym} 2620 100 0 0 {name=l110 lab=vss}
+T {weak inversion diode} 2640 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -100 0 0 {name=M24 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -130 0 0 {name=l111 lab=ctat_p}
+C {lab_pin.sym} 2780 -100 0 0 {name=l112 lab=stack}
+C {lab_pin.sym} 2820 -70 0 0 {name=l113 lab=ctat}
+C {lab_pin.sym} 2820 -100 0 0 {name=l114 lab=vss}
+T {follower, ctat is one vgs} 2840 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2820 100 0 0 {name=R3 w=0.5u l=1100u model=rsil body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2820 70 0 0 {name=l115 lab=ctat}
+C {lab_pin.sym} 2820 130 0 0 {name=l116 lab=vss}
+T {15 kohm, current falls as rsil rises} 2860 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -300 0 0 {name=M25 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -330 0 0 {name=l117 lab=vdd}
+C {lab_pin.sym} 2780 -300 0 0 {name=l118 lab=ctat_p}
+C {lab_pin.sym} 2820 -270 0 0 {name=l119 lab=ctat_p}
+C {lab_pin.sym} 2820 -300 0 0 {name=l120 lab=vdd}
+T {ctat mirror diode, 17 ua} 2840 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -300 0 0 {name=M26 l=1u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -330 0 0 {name=l121 lab=vdd}
+C {lab_pin.sym} 2980 -300 0 0 {name=l122 lab=ctat_p}
+C {lab_pin.sym} 3020 -270 0 0 {name=l123 lab=nb_buf}
+C {lab_pin.sym} 3020 -300 0 0 {name=l124 lab=vdd}
+T {three units into nb_buf} 3040 -350 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=l85 lab=iref}
 C {opin.sym} -400 -260 0 0 {name=l86 lab=vb}
 C {opin.sym} -400 -220 0 0 {name=l87 lab=sink_ref}

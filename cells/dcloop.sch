@@ -130,12 +130,12 @@ C {lab_pin.sym} 1280 0 0 0 {name=p78 lab=nb}
 C {lab_pin.sym} 1320 30 0 0 {name=p79 lab=vss}
 C {lab_pin.sym} 1320 0 0 0 {name=p80 lab=vss}
 T {nb unit scaled to 0.2 ua} 1360 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -600 0 0 {name=M13 l=10u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -600 0 0 {name=M13 l=10u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -630 0 0 {name=p81 lab=vdd}
 C {lab_pin.sym} 1280 -600 0 0 {name=p82 lab=vcp}
 C {lab_pin.sym} 1320 -570 0 0 {name=p83 lab=vcp}
 C {lab_pin.sym} 1320 -600 0 0 {name=p84 lab=vdd}
-T {folding vds near 0.16 v} 1360 -670 0 0 0.2 0.2 {}
+T {narrow, folding sources 70 mv in saturation} 1360 -670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -600 0 0 {name=M16 l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -630 0 0 {name=p85 lab=vdd}
 C {lab_pin.sym} 1680 -600 0 0 {name=p86 lab=vbp}

@@ -12,42 +12,42 @@ C {sg13g2_pr/rsil.sym} 400 -300 0 0 {name=R2 w=1u l=42u model=rsil body=sub! spi
 C {lab_pin.sym} 400 -330 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 400 -270 0 0 {name=l4 lab=outp}
 T {300 ohm load, pole at buffer input} 440 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.18u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=sp}
 C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=vss}
-T {l 0.18 for lower vth, tail headroom} 40 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=M2 l=0.18u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {small pair, fcg_out is the dominant pole} 40 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=M2 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 380 -100 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 420 -70 0 0 {name=l11 lab=sn}
 C {lab_pin.sym} 420 -100 0 0 {name=l12 lab=vss}
-T {l 0.18 for lower vth, tail headroom} 440 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 200 100 0 0 {name=R3 w=1u l=20.36u model=rsil body=sub! spiceprefix=X b=0 m=1}
+T {small pair, fcg_out is the dominant pole} 440 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 200 100 0 0 {name=R3 w=1u l=32.36u model=rsil body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 70 0 0 {name=l13 lab=sp}
 C {lab_pin.sym} 200 130 0 0 {name=l14 lab=sn}
-T {150 ohm sets dc gain} 240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=C1A model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {230 ohm, zero near 2.6 ghz} 240 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=C1A model=cap_cmim w=9.5e-6 l=9.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 70 0 0 {name=l15 lab=sp}
 C {lab_pin.sym} 600 130 0 0 {name=l16 lab=sn}
-T {300 ff zero lifts output pole, in two halves} 640 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=C1B model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {270 ff in two halves, peaking under 1 db} 640 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=C1B model=cap_cmim w=9.5e-6 l=9.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 70 0 0 {name=l32 lab=sn}
 C {lab_pin.sym} 800 130 0 0 {name=l33 lab=sp}
 T {bottom plate on the other source} 840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=0.5u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=0.5u w=144u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=nb}
 C {lab_pin.sym} 20 330 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l20 lab=vss}
-T {20 units, split tail} 40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M4 l=0.5u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {36 units, edge of saturation at ss_hot} 40 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M4 l=0.5u w=144u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l21 lab=sn}
 C {lab_pin.sym} 380 300 0 0 {name=l22 lab=nb}
 C {lab_pin.sym} 420 330 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 420 300 0 0 {name=l24 lab=vss}
-T {20 units, split tail} 440 250 0 0 0.2 0.2 {}
+T {36 units, edge of saturation at ss_hot} 440 250 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=l25 lab=inp}
 C {ipin.sym} -400 -260 0 0 {name=l26 lab=inn}
 C {opin.sym} -400 -220 0 0 {name=l27 lab=outp}
