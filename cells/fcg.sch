@@ -41,7 +41,7 @@ T {850 ohm, loop gain against peaking} 640 230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 270 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 600 330 0 0 {name=l24 lab=g1}
 C {sg13g2_pr/rsil.sym} 0 600 0 0 {name=R4 w=2e-6 l=44e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}
-T {155 ohm sink, out 0.9 v at ss_cold} 40 530 0 0 0.2 0.2 {}
+T {158 ohm sink, out 0.9 v at ss_cold} 40 530 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 570 0 0 {name=l25 lab=in}
 C {lab_pin.sym} 0 630 0 0 {name=l26 lab=vss}
 C {sg13g2_pr/rsil.sym} 200 600 0 0 {name=R5 w=2e-6 l=20e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}
