@@ -176,3 +176,38 @@ Shortened resistor segments refused by LVS
 ------------------------------------------
 
 To absorb the end resistance of each extra segment, the segments were drawn shorter, so that their series sum would simulate at the schematic's value. LVS refused it (xsig/XR1 drawn as 56.08 µm against 60 µm), because the sign-off adds the lengths of series rsil pieces and compares the sum within 1 %. The kit's serpentine rsil (``snake 1``) stops with an empty-stack error and extracts a negative width, so it cannot replace the segments either. The fix is in the schematics, which carry every segmented resistor as the same series pieces that the layout draws, so that the schematic simulates the drawn resistance.
+
+Input stage transimpedance-bandwidth product
+--------------------------------------------
+
+The input stage was reworked for the product of its gain and the bandwidth of fcg_out over the photocurrent, which sets bw_high once the gain after it is flat. Figures are from the ``ac`` bench on the schematic with the first post-amplifier, at tt, ss_hot, ss_cold and ff_cold, as THz·Ω.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Product
+     - Outcome
+   * - first input stage (R1 1 µm by 60 µm behind the 16 µm switch and R1B)
+     - 2.37, 2.37, 2.18, 2.26
+     - reference
+   * - R1 as 0.5 µm by 30 µm, same value
+     - 2.45, 2.43, 2.23, 2.34
+     - kept, 2.8 fF less on fcg_out
+   * - M1 at 12 µm or 16 µm
+     - 2.28 to 2.35 at tt
+     - dropped, Zin rose and the input pole fell
+   * - switch at the vdd end behind a 150 Ω rsil, M6 at 40 µm
+     - 2.04, 2.07, 1.96, 1.90
+     - dropped, the off drain (22 fF, about 1.4 kΩ at 5 GHz) is not isolated by 150 Ω
+   * - cascode on M1, gate at vdd, 10 µm, M1 at 28 µm
+     - 2.69, 2.58, 2.32, 2.63
+     - dropped, 4 % at ss_hot for a large extra device on the matched axis
+   * - input sink moved from R4 into more M5 fingers
+     - 2.56 to 2.59 at ss_hot
+     - dropped, peaking rose to 1.4 to 1.9 dB and the loop's gain through M5 doubled
+   * - M1, M2, R2, M3, R3 and R4 by a scripted search, M6 at 12 µm straight on fcg_out, R1B removed
+     - 2.69, 2.61, 2.42, 2.67
+     - kept
+
+The kept stage gives gain_fcg_ohm of 372, 506, 377 and 299 Ω, M1 takes 0.86 to 0.89 of the input current, and fcg_out over the photocurrent reaches 7.23, 5.15, 6.42 and 8.92 GHz. About 38 fF of the 70 fF on fcg_out is the post-amplifier's input, which the input stage cannot remove. At 14 µm the switch kept the low range 8 to 11 dB below the high range, but the gain at ff_cold then fell only 0.93 dB by the compression bench's largest amplitude, so no 1 dB point was found, and the switch was set at 12 µm (6.8 to 9.7 dB below the high range). Raising vb by 8 mV in the low range moved zt_low by under 0.3 dB, so the low range keeps the common vb.
