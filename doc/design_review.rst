@@ -57,3 +57,88 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - minor
      - Recounted at 100 to 130 CPU-minutes, and no fault is aimed at the 30-sample offset row.
      - The elapsed time of each CI run.
+
+Review of the first channel
+---------------------------
+
+The first channel was reviewed after it ran at every corner, by reading its netlists, its sign-off run and its waveforms, with single-change runs of the ``ac`` bench on scratch copies of the netlists. The revised plan for the drawn core was then reviewed once more by a reviewer who saw only the specification and the plan (R18 to R23).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - Every corner, high range. The post-amplifier and buffer gave 0.94 to 1.12 and 1.16 to 1.43 against 2.2 and 1.4, so R1 was raised to 421 Ω and fcg_out became the dominant pole. zt_high missed at ss_cold and ff_cold, bw_high at ss_hot and ss_cold.
+     - blocker
+     - Input stage re-proportioned for its transimpedance-bandwidth product, a smaller post-amplifier pair with more tail current, the buffer on a current that holds its load drop over corners. Schematic targets of 54.5 dBΩ and 5.5 GHz at every corner.
+     - ``ac`` at every corner on the extracted core. Not met: both rows stand in ``signoff/pending`` with their best figures.
+   * - R11
+     - ss_hot. The off range switch (16 µm PMOS behind R1B) loaded fcg_out.
+     - serious
+     - R1B removed and the switch cut to 12 µm with its drain on fcg_out. A switch behind a larger series resistor was tried and was worse, because 150 Ω does not isolate the off drain at 5 GHz.
+     - ``ac`` (``bw_high``) and ``compression`` (``p1db_low``) at every corner.
+   * - R12
+     - ss_cold. The post-amplifier and buffer together gave 1.09 against 1.40 at tt.
+     - serious
+     - Buffer tail from a Vgs-over-rsil current, post-amplifier pair in stronger inversion on the constant-gm current.
+     - ``ac`` prints ``gain_postamp`` and ``gain_buffer`` at every corner.
+   * - R13
+     - ff_cold. The output common mode sat 0.271 V below vdd against 0.3 V.
+     - serious
+     - The buffer's load drop is held flat over corners by its tail current, and its value at ff_cold is kept.
+     - ``dc`` at every corner (``vcm_out``).
+   * - R14
+     - ss_hot with mismatch. Buffer tail at 48 mV and the OTA folding sources 12 to 14 mV above saturation.
+     - serious
+     - OTA folding sources given their margin. The post-amplifier and buffer tails sit at the edge of saturation at the slow corners, where every row still holds.
+     - ``make report`` (schematic, 30 samples a corner, ``headroom_ota_fold_mv`` and the tail margins), with the ``offset``, ``compression`` and ``prbs`` rows at every corner.
+   * - R15
+     - tt and ss_hot. M1 took 0.83 to 0.88 of the input current and the 147 Ω sink was the largest noise source.
+     - minor
+     - M1's share raised to 0.86 to 0.89. Moving the sink into M5 raised the share only to 0.89 while peaking rose to 1.9 dB, so R4 stays.
+     - ``make report`` (``m1_share``), ``noise`` at every corner.
+   * - R16
+     - Extraction. Wiring on in and fcg_out lowers the bandwidth that the schematic showed.
+     - serious
+     - The first extraction cost a third of ``core_ac``'s bandwidth. Resistors drawn in fewer pieces and carried in the schematics as drawn, fcg_out on its own spine, narrower matched rows.
+     - ``core_ac`` in ``signoff/core.toml`` and ``ac`` in ``signoff/arcrx.toml``, both on the extracted core.
+   * - R17
+     - The layout fault was an asymmetric wire, which LVS cannot see.
+     - serious
+     - One M1 unit wired to the other path.
+     - ``core_m1_finger_swapped`` in ``signoff/core.toml``, which must fail ``lvs``.
+   * - R18
+     - With the core extracted flat, the device probes of ``ac`` and ``dc`` name devices that no longer exist, which voids every run.
+     - blocker
+     - Gating benches read net voltages only. Device currents and margins run from the schematic in ``benches/report.sp`` (``make report``).
+     - ``ac`` and ``dc`` at every corner on the extracted core.
+   * - R19
+     - A model fault planted in fcg.sch no longer reaches the drawn core.
+     - serious
+     - The slip goes into a block that stays schematic and that the model characterises.
+     - Not built: the model and its fault stand in ``signoff/pending``.
+   * - R20
+     - The plan's product of transimpedance and bandwidth needed at tt was understated.
+     - serious
+     - The plan states 5.3 THz·Ω at tt.
+     - ``ac`` at every corner.
+   * - R21
+     - The core's limits joined the lock before the project had a copy, so every lock check failed.
+     - serious
+     - The lock was copied first, with a ``signoff/core.toml`` that had no layout yet.
+     - The lock check of both configurations.
+   * - R22
+     - A split degeneration capacitor in the layout against one in the schematic fails LVS.
+     - serious
+     - postamp.sch carries the two halves, C1A from sp to sn and C1B from sn to sp.
+     - The core's ``lvs``.
+   * - R23
+     - Removing every wire-load estimate of core.sch also removed those that stand for wires outside the core.
+     - minor
+     - Only the estimate on fcg_out was removed. Those on in and on the core's outputs moved up to arcrx.sch.
+     - ``ac`` at every corner.
