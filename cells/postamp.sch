@@ -36,18 +36,18 @@ C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=C1B model=cap_cmim w=9.5e-6 l=9.5e-
 C {lab_pin.sym} 800 70 0 0 {name=l32 lab=sn}
 C {lab_pin.sym} 800 130 0 0 {name=l33 lab=sp}
 T {bottom plate on the other source} 840 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=0.5u w=144u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=0.3u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=nb}
 C {lab_pin.sym} 20 330 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l20 lab=vss}
-T {36 units, edge of saturation at ss_hot} 40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M4 l=0.5u w=144u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {40 units, l 0.3 for low vdsat} 40 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M4 l=0.3u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l21 lab=sn}
 C {lab_pin.sym} 380 300 0 0 {name=l22 lab=nb}
 C {lab_pin.sym} 420 330 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 420 300 0 0 {name=l24 lab=vss}
-T {36 units, edge of saturation at ss_hot} 440 250 0 0 0.2 0.2 {}
+T {40 units, l 0.3 for low vdsat} 440 250 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=l25 lab=inp}
 C {ipin.sym} -400 -260 0 0 {name=l26 lab=inn}
 C {opin.sym} -400 -220 0 0 {name=l27 lab=outp}
