@@ -211,3 +211,38 @@ The input stage was reworked for the product of its gain and the bandwidth of fc
      - kept
 
 The kept stage gives gain_fcg_ohm of 372, 506, 377 and 299 Ω, M1 takes 0.86 to 0.89 of the input current, and fcg_out over the photocurrent reaches 7.23, 5.15, 6.42 and 8.92 GHz. About 38 fF of the 70 fF on fcg_out is the post-amplifier's input, which the input stage cannot remove. At 14 µm the switch kept the low range 8 to 11 dB below the high range, but the gain at ff_cold then fell only 0.93 dB by the compression bench's largest amplitude, so no 1 dB point was found, and the switch was set at 12 µm (6.8 to 9.7 dB below the high range). Raising vb by 8 mV in the low range moved zt_low by under 0.3 dB, so the low range keeps the common vb.
+
+Gain after the input stage over corners
+---------------------------------------
+
+The post-amplifier and buffer were reworked so that their gain holds over corners and their input loads fcg_out less. Figures are worst zt_high and worst bw_high over the four corners from the ``ac`` bench on the schematic with the first input stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Worst zt / bw
+     - Outcome
+   * - first gain stages
+     - 51.95 dBΩ / 4.09 GHz
+     - reference
+   * - post-amplifier pair at 24 µm by 0.13 µm
+     - 51.58 / 4.60
+     - kept as the direction, the pair's input was a large part of fcg_out
+   * - self-biased Vgs-over-rsil current in both tails
+     - gain against tt 0.80 at ss_hot, 1.19 at ss_cold, 0.96 at ff_cold
+     - the temperature law is right and the process law goes the wrong way, because Vgs falls at ff while rsil falls with it
+   * - the same generator, checked on every bench
+     - 55.26 / 4.80
+     - dropped, the ``loop`` bench lost its operating point at ss_cold (ctrl latched at 0.08 V) and one compression point landed in the same state
+   * - constant-gm current less an iref copy in the post-amplifier tails
+     - 0.1 dB better
+     - dropped
+   * - buffer tail from an open-loop Vgs-over-rsil current fed from iref, post-amplifier pair at 20 µm by 0.13 µm, tails at L = 0.3 µm
+     - 55.30 / 4.77
+     - kept
+   * - more buffer current at the same load drop
+     - 53.94 to 54.43 / 5.00 to 5.16
+     - dropped, a worse trade than a smaller R1
+
+The kept buffer holds its load drop between 0.25 V and 0.27 V at every corner, against 0.155 V to 0.271 V on the constant-gm current, so its drop can sit at the vcm_out limit everywhere and its gain rose from 1.35 to 1.86 at tt. The gain after the input stage is then flat within −7.5 % and +1 % of tt. It does not rise as 1/R, for three measured reasons: the constant-gm current is 0.74 of tt at ss_cold and 1.48 at ff_cold rather than 1/(βR²), the degeneration cuts the post-amplifier's sensitivity to its current to about 0.6, and vcm_out caps the buffer's drop at both cold corners. Pairs in weak inversion at 0.5 mA would need about 1 mm of width. A mirror output drawn as one 22.5 µm finger gave 3.1 times its reference in weak inversion instead of 4.5, so every mirror output is made of whole unit fingers.
