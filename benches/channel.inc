@@ -19,11 +19,13 @@ rs node pad 50
 cbump pad 0 20f
 .ends
 
-* next-stage cml pair, with the wire from the buffer
+* next-stage cml pair on a mirrored 2 ma tail, with the wire from the buffer
 .subckt cml_load inp inn vdd
 xm1 drainn inp tail 0 sg13_lv_nmos w=10u l=0.13u ng=4
 xm2 drainp inn tail 0 sg13_lv_nmos w=10u l=0.13u ng=4
-itail tail 0 2m
+xtail tail bias 0 0 sg13_lv_nmos w=40u l=0.5u ng=8
+xdiode bias bias 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
+ibias vdd bias 200u
 xr1 vdd drainn sub! rsil w=1e-6 l=27.5e-6 b=0 m=1
 xr2 vdd drainp sub! rsil w=1e-6 l=27.5e-6 b=0 m=1
 cwirep inp 0 20f

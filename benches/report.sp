@@ -28,7 +28,8 @@ let headroom_buf_pair_mv = 1000 * min(@n.xdut.xbuf.xm1.nsg13_lv_nmos[vsat], @n.x
 let headroom_buf_tail_mv = 1000 * @n.xdut.xbuf.xm3.nsg13_lv_nmos[vsat]
 let headroom_ota_fold_mv = 1000 * min(@n.xdut.xloop.xm4.nsg13_lv_pmos[vsat], @n.xdut.xloop.xm5.nsg13_lv_pmos[vsat])
 let pa_common_v = (v(xdut.pa_p) + v(xdut.pa_n)) / 2
-print headroom_pa_pair_mv headroom_pa_tail_mv headroom_buf_pair_mv headroom_buf_tail_mv headroom_ota_fold_mv pa_common_v
+let load_source_v = v(xload.tail)
+print headroom_pa_pair_mv headroom_pa_tail_mv headroom_buf_pair_mv headroom_buf_tail_mv headroom_ota_fold_mv pa_common_v load_source_v
 
 * share of the input current that reaches m1
 ac lin 1 100e6 100e6

@@ -102,12 +102,12 @@ C {lab_pin.sym} 1580 100 0 0 {name=l62 lab=nb_pa}
 C {lab_pin.sym} 1620 130 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1620 100 0 0 {name=l64 lab=vss}
 T {postamp tail unit, 27 ua, l as the tails} 1640 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M17 l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M17 l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 70 0 0 {name=l69 lab=nb_buf}
 C {lab_pin.sym} 1780 100 0 0 {name=l70 lab=nb_buf}
 C {lab_pin.sym} 1820 130 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1820 100 0 0 {name=l72 lab=vss}
-T {buffer tail reference, 51 ua, l as the tail} 1840 50 0 0 0.2 0.2 {}
+T {buffer tail reference, four fingers for matching} 1840 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=M18 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -130 0 0 {name=l73 lab=pg}
 C {lab_pin.sym} 1980 -100 0 0 {name=l74 lab=su}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 2780 -100 0 0 {name=l112 lab=stack}
 C {lab_pin.sym} 2820 -70 0 0 {name=l113 lab=ctat}
 C {lab_pin.sym} 2820 -100 0 0 {name=l114 lab=vss}
 T {follower, ctat is one vgs} 2840 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2820 100 0 0 {name=R3 w=0.5u l=1100u model=rsil body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2820 100 0 0 {name=R3 w=0.5u l=1280u model=rsil body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2820 70 0 0 {name=l115 lab=ctat}
 C {lab_pin.sym} 2820 130 0 0 {name=l116 lab=vss}
 T {15 kohm, current falls as rsil rises} 2860 50 0 0 0.2 0.2 {}
@@ -170,12 +170,12 @@ C {lab_pin.sym} 2780 -300 0 0 {name=l118 lab=ctat_p}
 C {lab_pin.sym} 2820 -270 0 0 {name=l119 lab=ctat_p}
 C {lab_pin.sym} 2820 -300 0 0 {name=l120 lab=vdd}
 T {ctat mirror diode, wide for follower headroom} 2840 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -300 0 0 {name=M26 l=1u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -300 0 0 {name=M26 l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -330 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} 2980 -300 0 0 {name=l122 lab=ctat_p}
 C {lab_pin.sym} 3020 -270 0 0 {name=l123 lab=nb_buf}
 C {lab_pin.sym} 3020 -300 0 0 {name=l124 lab=vdd}
-T {three units into nb_buf} 3040 -350 0 0 0.2 0.2 {}
+T {six units into nb_buf} 3040 -350 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=l85 lab=iref}
 C {opin.sym} -400 -260 0 0 {name=l86 lab=vb}
 C {opin.sym} -400 -220 0 0 {name=l87 lab=sink_ref}
