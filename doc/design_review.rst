@@ -142,3 +142,33 @@ The first channel was reviewed after it ran at every corner, by reading its netl
      - minor
      - Only the estimate on fcg_out was removed. Those on in and on the core's outputs moved up to arcrx.sch.
      - ``ac`` at every corner.
+
+Review of the reworked gain stages
+----------------------------------
+
+The changes to the plan that the corner work brought (the buffer tail on an open-loop Vgs-over-rsil current, the re-proportioned post-amplifier, the range switch straight on fcg_out) were given to a reviewer who saw only the specification and a description of the changes, and who worked by reading and arithmetic. The reviewer showed three faults and found none in the generator's start-up (it follows iref and has no loop), its supply sensitivity, the off switch on fcg_out, the on switch's linearity or the offset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - ss process, 0 C, 1.32 V, a case inside the operating range that no locked corner runs. The buffer's load drop follows Vgs/R and was held at the limit only by a starved tail, so it rises with the supply. The ``dc`` bench there gave 0.312 V nominal and 0.331 V in the worst of 30 samples against 0.3 V.
+     - blocker
+     - Generator resistor lengthened from 1100 µm to 1280 µm, buffer tail reference in four fingers (29 units, half the mismatch). The same run then gave 0.293 V in the worst sample, at a cost of 0.4 to 0.6 dB of zt_high.
+     - ``signoff sim signoff/arcrx.toml dc --corner ss_cold --at vdd=1.32`` with 30 samples, run while designing. No locked row runs this case.
+   * - R25
+     - ss_cold and ss_hot. The next-stage pair's common source sat at −30 mV and −6 mV, held there by the bench's ideal 2 mA tail, so the slow-corner benches drove a load that cannot be built.
+     - serious
+     - The load's tail is a kit NMOS mirror in every bench. Its common source then sits at 95 mV at ss_cold, with the tail in triode and the load's current below 2 mA.
+     - ``make report`` prints ``load_source_v``.
+   * - R26
+     - The bias cell's generator resistor and the post-amplifier's degeneration resistor are both named R3.
+     - minor
+     - None. Instance names are local to their cells (``xbias.R3`` and ``xcore.xpa.R3``), and the documents name the cell with the device.
+     - None needed.
