@@ -1,40 +1,35 @@
 # device sizes
-# fets: total width, length, fingers; rsil: width, length; cap_cmim: width, length.
-# m2, m3, m8 and m12 have 4, 4, 2 and 8 fingers where the schematics have 8, 2, 1 and 15:
-# m3 and m12 so that each path gets an even number of two-finger units, m2 and m12 so that
-# their rows and the straps of x and the outputs stay short, m8 so that its fingers are as
-# wide as m9's. lvs compares the total width only.
+# fets: total width, length, fingers; rsil: width, length, pieces; cap_cmim: width, length.
+# m2, m12 and m34 have 4, 4 and 2 x 18 fingers where the schematics have 10, 10 and 36:
+# m2 and m12 so that their rows and the straps of x and the outputs stay short, m34 so that
+# each tail is two stacked 4 um devices of the reference's finger width. lvs compares the total width only.
 set fcg {
     m1 {20 0.13 4}
-    m2 {32 0.13 4}
-    m3 {14 0.13 4}
+    m2 {40 0.13 4}
+    m3 {19.2 0.13 4}
     m5 {60 0.7 12}
-    m6 {16 0.13 4}
+    m6 {12 0.13 2}
     m7 {20 0.13 4}
     m8 {2 0.13 2}
     m9 {1 0.13 1}
-    r1 {1 60}
-    r1b {2 3}
-    r2 {0.5 80}
-    r3 {0.5 44}
-    r4 {2 42}
-    r5 {2 20}
+    r1 {0.5 30 2}
+    r2 {0.5 80 4}
+    r3 {0.5 61 2}
+    r4 {2 44 2}
+    r5 {2 20 2}
 }
 set postamp {
-    m12 {30 0.18 8}
-    m34 {80 0.5 20}
-    r12 {1 42}
-    r3 {1 20.36}
-    c1 {10 10}
+    m12 {20 0.13 4}
+    m34 {72 0.5 18}
+    r12 {1 42 2}
+    r3 {1 32.36 2}
+    c1 {9.5 9.5}
 }
 set lowpass {
-    rf {0.5 178}
+    rf {0.5 178 6}
     cf {36.5 36.5}
 }
 
-# longest rsil segment. Every segment adds the model's end resistance of 4.5 ohm um / w
-# at both ends, which LVS does not see (it compares the summed length), so segments are long.
-set segment 30
 # Metal4 trunk pitch
 set pitch 0.6
 
@@ -167,12 +162,11 @@ proc fingers {x y nf l even odd} {
     }
 }
 
-# rsil: an even number of segments, so both ends of a chain are at the bottom
+# rsil pieces of equal length, each piece a stripe
 foreach group {fcg postamp lowpass} {
     foreach {key value} [set $group] {
         if {[string match r* $key]} {
-            lassign $value w l
-            set n [expr {2 * int(ceil($l / (2.0 * $segment)))}]
+            lassign $value w l n
             set piece($group.$key) [list $w [ongrid [expr {double($l) / $n}]] $n]
         }
     }
@@ -201,7 +195,11 @@ proc chain {x bottom w l order} {
             if {abs($b - $a - $pitch) < 0.01} {
                 rect m2 [expr {$a - $w / 2 + 0.07}] [expr {$y - 0.145}] [expr {$b + $w / 2 - 0.07}] [expr {$y + 0.145}]
             } else {
-                foreach end [list $a $b] {cut via2 $end $y; pad 3 $end $y}
+                foreach end [list $a $b] {
+                    rect m2 [expr {$end - 0.18}] [expr {$y - 0.21}] [expr {$end + 0.18}] [expr {$y + 0.21}]
+                    cut via2 $end $y
+                    pad 3 $end $y
+                }
                 hwire m3 $y $a $b
             }
         }
@@ -243,8 +241,8 @@ foreach {key group} {m1 fcg m2 fcg m3 fcg m12 postamp} {
 # Metal4 trunks beside the matched rows, inner to outer, with empty tracks beside the fast nets.
 # fcg_out and fcg_rep instead drop straight down from R1 on a spine each; rep takes fcg_rep on to Rf.
 set x0 [expr {max($rowhalf(m1), $rowhalf(m2), $rowhalf(m3), $rowhalf(m12)) + 1.8}]
-set trunks(-1) {g1 - x - in vss sp lr - outn - r1b - vdd}
-set trunks(1) {rep - ref g1 - x - in vss sn - outp - r1b - vdd}
+set trunks(-1) {g1 - x - in vss sp lr - outn - vdd}
+set trunks(1) {rep - ref g1 - x - in vss sn - outp - vdd}
 foreach s {-1 1} {
     set k 0
     foreach net $trunks($s) {
@@ -276,7 +274,7 @@ set y 0
 
 # loads from vdd: R1 of both paths interleaved on the axis, R1B, R3 and R2 beside
 set tallest 0
-foreach key {fcg.r1 fcg.r1b fcg.r2 fcg.r3} {set tallest [expr {max($tallest, [lindex $piece($key) 1])}]}
+foreach key {fcg.r1 fcg.r2 fcg.r3} {set tallest [expr {max($tallest, [lindex $piece($key) 1])}]}
 set head [expr {$y - 1.2}]
 
 set order(r1) ""
@@ -295,16 +293,15 @@ foreach {letter s} {a -1 b 1} {
 
 foreach s {-1 1} {
     set at [expr {[span fcg.r1 2] / 2.0 + 1.0}]
-    foreach {key inner outer} {fcg.r1b out r1b fcg.r3 vdd g1 fcg.r2 vdd x} {
+    foreach {key inner outer} {fcg.r3 vdd g1 fcg.r2 vdd x} {
         set x [expr {$s * ($at + [span $key] / 2.0)}]
         lassign [dict get [stripes $key $x $head] a] west east
         if {$s < 0} {lassign [list $east $west] west east}
         foreach {net end} [list $inner $west $outer $east] {
-            set strap [dict get {vdd 0.5 out 1.0 g1 1.5 x 2.0 r1b 2.5} $net]
+            set strap [dict get {vdd 0.5 g1 1.5 x 2.0} $net]
             lead $end $head [expr {$head - $strap}]
             switch $net {
                 vdd {}
-                out {hwire m3 [expr {$head - 1.0}] $end [expr {$s * ([span fcg.r1 2] / 2.0 - 0.5)}]}
                 default {bus $s $net [expr {$head - $strap}] $end}
             }
         }
@@ -326,7 +323,7 @@ via 1 $edge(-1) $yvss 3
 vwire m1 $edge(-1) $yvss [expr {$head - 1.0}] 0.16
 set y [expr {$yvss - 1.0}]
 
-# range switch: M9 and M8 drive low_range_b, the gate of M6 to R1B
+# range switch: M9 and M8 drive low_range_b, the gate of M6 from vdd onto fcg_out
 lassign [fingering fcg m9] wf9 l9 nf9
 lassign [fingering fcg m8] wf8 l8 nf8
 lassign [fingering fcg m6] wf6 l6 nf6
@@ -365,7 +362,7 @@ foreach s {-1 1} {
     bus $s vdd [expr {$ysw - 0.63}] [expr {$x6 + $s * ($h6 - 0.46)}]
     fingers $x6 $ysw $nf6 $l6 $y6 -$y6
     hwire m3 [expr {$ysw + $y6}] [lindex $cols6 0] [lindex $cols6 end]
-    bus $s r1b [expr {$ysw - $y6}] [lindex $cols6 1] [lindex $cols6 end-1]
+    bus $s out [expr {$ysw - $y6}] [lindex $cols6 1]
 
     # low_range_b, up to the gate of M6 on Metal4
     set inner9 [lindex $cols9 [expr {$s < 0 ? "end" : 0}]]
@@ -468,25 +465,32 @@ hwire m3 [expr {$y + [gatey $width(m2)]}] [expr {min($a1, $b1)}] [expr {max($a2,
 label_at vb m3 0 [expr {$y + [gatey $width(m2)]}]
 set y [expr {$y - [gap m2] - 0.6}]
 
-# tails of the post-amplifier, mirrored about the axis
+# tails of the post-amplifier, mirrored about the axis, each in two stacked halves
 lassign [fingering postamp m34] wf l nf
 set tail [fet nmos $wf $l $nf 1 0.6]
 lassign [halfsize $tail] h v
-set yt [expr {$y - $v - 0.5}]
-set ygt [expr {$yt + [gatey $wf]}]
-foreach {s net} {-1 sp 1 sn} {
-    set x [expr {$s * ($h + 0.3)}]
-    set cols [columns $x $nf $l]
-    place $tail $x $yt
-    fingers $x $yt $nf $l 0 0.45
-    bus $s $net [expr {$yt + 0.45}] [lindex $cols 1] [lindex $cols end-1]
-    foreach side {-1 1} {via 1 [expr {$x + $side * ($h - 0.46)}] $yt 3}
-    bus $s vss $yt [expr {$x - $h + 0.46}] [expr {$x + $h - 0.46}]
-    gatevia $x $ygt $l
+set gates {}
+foreach half {0 1} {
+    set yt [expr {$y - $v - 0.5}]
+    set ygt [expr {$yt + [gatey $wf]}]
+    foreach {s net} {-1 sp 1 sn} {
+        set x [expr {$s * ($h + 0.3)}]
+        set cols [columns $x $nf $l]
+        place $tail $x $yt
+        fingers $x $yt $nf $l 0 0.45
+        bus $s $net [expr {$yt + 0.45}] [lindex $cols 1] [lindex $cols end-1]
+        foreach side {-1 1} {via 1 [expr {$x + $side * ($h - 0.46)}] $yt 3}
+        bus $s vss $yt [expr {$x - $h + 0.46}] [expr {$x + $h - 0.46}]
+        gatevia $x $ygt $l
+    }
+    hwire m3 $ygt [expr {-$h - 0.3}] [expr {$h + 0.3}]
+    via 3 0 $ygt
+    lappend gates $ygt
+    set y [expr {$yt - $v}]
 }
-hwire m3 $ygt [expr {-$h - 0.3}] [expr {$h + 0.3}]
-label_at nb_pa m3 0 $ygt
-set y [expr {$yt - $v - 0.5}]
+vwire m4 0 {*}$gates
+label_at nb_pa m3 0 [lindex $gates 0]
+set y [expr {$y - 0.5}]
 
 # post-amplifier loads and degeneration, and the replica low-pass resistor
 set tallest [expr {max([lindex $piece(postamp.r12) 1], [lindex $piece(postamp.r3) 1], [lindex $piece(lowpass.rf) 1])}]
