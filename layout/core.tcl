@@ -12,17 +12,17 @@ set fcg {
     m7 {20 0.13 4}
     m8 {2 0.13 2}
     m9 {1 0.13 1}
-    r1 {0.5 30 2}
+    r1 {0.5 30 1}
     r2 {0.5 80 4}
-    r3 {0.5 61 2}
-    r4 {2 44 2}
-    r5 {2 20 2}
+    r3 {0.5 61 3}
+    r4 {2 44 1}
+    r5 {2 20 1}
 }
 set postamp {
     m12 {20 0.13 4}
     m34 {72 0.5 18}
     r12 {1 42 2}
-    r3 {1 32.36 2}
+    r3 {1 32.36 1}
     c1 {9.5 9.5}
 }
 set lowpass {
@@ -178,28 +178,27 @@ proc span {key {times 1}} {
     expr {$times * $n * ($w + 0.18) + 0.36}
 }
 
-# segments joined alternately at top and bottom; returns the two ends of each letter's chain
-proc chain {x bottom w l order} {
+# pieces joined alternately at the far and the near heads, the first stripe west or,
+# reversed, east; returns the first and last stripe of each letter's chain
+proc chain {x near dir w l order reversed} {
     set n [string length $order]
     set pitch [expr {$w + 0.18}]
-    set top [expr {$bottom + $l + 0.4}]
+    set far [expr {$near + $dir * ($l + 0.4)}]
     set ends {}
     foreach letter [lsort -unique [split $order ""]] {
         set stripes {}
         for {set i 0} {$i < $n} {incr i} {
             if {[string index $order $i] eq $letter} {lappend stripes [expr {$x + ($i - ($n - 1) / 2.0) * $pitch}]}
         }
+        if {$reversed} {set stripes [lreverse $stripes]}
         for {set k 0} {$k < [llength $stripes] - 1} {incr k} {
-            lassign [lrange $stripes $k [expr {$k + 1}]] a b
-            set y [expr {$k % 2 ? $bottom : $top}]
+            lassign [lsort -real [lrange $stripes $k [expr {$k + 1}]]] a b
+            set y [expr {$k % 2 ? $near : $far}]
             if {abs($b - $a - $pitch) < 0.01} {
                 rect m2 [expr {$a - $w / 2 + 0.07}] [expr {$y - 0.145}] [expr {$b + $w / 2 - 0.07}] [expr {$y + 0.145}]
             } else {
-                foreach end [list $a $b] {
-                    rect m2 [expr {$end - 0.18}] [expr {$y - 0.21}] [expr {$end + 0.18}] [expr {$y + 0.21}]
-                    cut via2 $end $y
-                    pad 3 $end $y
-                }
+                headvia $a $y
+                headvia $b $y
                 hwire m3 $y $a $b
             }
         }
@@ -208,16 +207,29 @@ proc chain {x bottom w l order} {
     return $ends
 }
 
-# an rsil at x with its lower heads at head; the ends come back west first
-proc stripes {key x head {order ""}} {
+# Via2 straight onto a resistor head
+proc headvia {x y} {
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.21}] [expr {$x + 0.18}] [expr {$y + 0.21}]
+    cut via2 $x $y
+    pad 3 $x $y
+}
+
+# an rsil at x with its near heads at near, running up (1) or down (-1); the far
+# head of the last stripe is free when the pieces are odd
+proc stripes {key x near {dir 1} {order ""} {reversed 0}} {
     global piece
     lassign $piece($key) w l n
     if {$order eq ""} {set order [string repeat a $n]}
-    place [rsil $w $l [string length $order]] $x [expr {$head + $l / 2.0 + 0.2}]
-    chain $x $head $w $l $order
+    place [rsil $w $l [string length $order]] $x [expr {$near + $dir * ($l / 2.0 + 0.2)}]
+    chain $x $near $dir $w $l $order $reversed
 }
 
-# a lower head down to the strap at y
+proc far {key near {dir 1}} {
+    global piece
+    expr {$near + $dir * ([lindex $piece($key) 1] + 0.4)}
+}
+
+# a head along Metal2 to the strap at y
 proc lead {x head y} {
     vwire m2 $x $head $y
     via 2 $x $y
@@ -226,7 +238,7 @@ proc lead {x head y} {
 load core
 
 # matched rows of two-finger units
-array set reach {m1 0.825 m2 0.825 m3 0.6 m12 0.78}
+array set reach {m1 1.15 m2 1.05 m3 0.6 m12 1.15}
 foreach {key group} {m1 fcg m2 fcg m3 fcg m12 postamp} {
     lassign [fingering $group $key] width($key) len($key) nf
     set unit($key) [fet nmos $width($key) $len($key) 2 0 $reach($key)]
@@ -237,12 +249,19 @@ foreach {key group} {m1 fcg m2 fcg m3 fcg m12 postamp} {
     set upitch($key) [expr {2 * $len($key) + 1.31}]
     set rowhalf($key) [expr {[string length $order($key)] * $upitch($key) / 2.0 + 0.45}]
 }
+set rowmax [tcl::mathfunc::max $rowhalf(m1) $rowhalf(m2) $rowhalf(m3) $rowhalf(m12)]
 
-# Metal4 trunks beside the matched rows, inner to outer, with empty tracks beside the fast nets.
-# fcg_out and fcg_rep instead drop straight down from R1 on a spine each; rep takes fcg_rep on to Rf.
-set x0 [expr {max($rowhalf(m1), $rowhalf(m2), $rowhalf(m3), $rowhalf(m12)) + 1.8}]
-set trunks(-1) {g1 - x - in vss sp lr - outn - vdd}
-set trunks(1) {rep - ref g1 - x - in vss sn - outp - vdd}
+# booster resistors in two columns a side, R3 to the left and R2 to the right, the signal's inside
+set column [expr {max([span fcg.r2], [span fcg.r3])}]
+set inner [expr {$rowmax + 2.1}]
+set col1 [expr {$inner + 0.6 + $column / 2.0}]
+set col2 [expr {$col1 + $column + 1.0}]
+set outer [expr {$col2 + $column / 2.0 + 0.6}]
+
+# Metal4 trunks outside the columns, inner to outer, with empty tracks beside the fast nets
+set x0 [expr {$outer + 1.0}]
+set trunks(-1) {in - vss sp - lrb vdd}
+set trunks(1) {ref - in - vss sn - lrb vdd}
 foreach s {-1 1} {
     set k 0
     foreach net $trunks($s) {
@@ -251,6 +270,15 @@ foreach s {-1 1} {
         incr k
     }
 }
+
+# Metal4 inside: fcg_out and fcg_rep down from R1, g1 and x beside the block, in and ref_in
+# from M1 through M2 and on below the block
+set r1x [expr {([lindex $piece(fcg.r1) 0] + 0.18) / 2.0}]
+array set tx [list -1,out -$r1x 1,rep 1.6 -1,inv 0 1,inv 1.0 \
+    -1,g1 [expr {-$rowmax - 0.6}] 1,g1 [expr {-$rowmax - 1.5}] \
+    -1,x [expr {$rowmax + 0.6}] 1,x [expr {$rowmax + 1.5}]]
+foreach key {-1,out 1,rep -1,inv 1,inv -1,g1 1,g1 -1,x 1,x} {set ty($key) {}}
+
 proc extend {s net y} {
     global ty
     lappend ty($s,$net) $y
@@ -269,122 +297,6 @@ proc bus {s net y args} {
     hwire m3 $y $low $high
     tap $s $net $y
 }
-
-set y 0
-
-# loads from vdd: R1 of both paths interleaved on the axis, R1B, R3 and R2 beside
-set tallest 0
-foreach key {fcg.r1 fcg.r2 fcg.r3} {set tallest [expr {max($tallest, [lindex $piece($key) 1])}]}
-set head [expr {$y - 1.2}]
-
-set order(r1) ""
-for {set i 0} {$i < [lindex $piece(fcg.r1) 2] / 2} {incr i} {append order(r1) abba}
-set ends [stripes fcg.r1 0 $head $order(r1)]
-foreach {letter s} {a -1 b 1} {
-    lassign [dict get $ends $letter] west east
-    set out [expr {$s < 0 ? $west : $east}]
-    set vdd [expr {$s < 0 ? $east : $west}]
-    set tx($s,out) $out
-    set ty($s,out) {}
-    lead $out $head [expr {$head - 1.0}]
-    bus $s out [expr {$head - 1.0}] $out [expr {$s * ([span fcg.r1 2] / 2.0 - 0.5)}]
-    lead $vdd $head [expr {$head - 0.5}]
-}
-
-foreach s {-1 1} {
-    set at [expr {[span fcg.r1 2] / 2.0 + 1.0}]
-    foreach {key inner outer} {fcg.r3 vdd g1 fcg.r2 vdd x} {
-        set x [expr {$s * ($at + [span $key] / 2.0)}]
-        lassign [dict get [stripes $key $x $head] a] west east
-        if {$s < 0} {lassign [list $east $west] west east}
-        foreach {net end} [list $inner $west $outer $east] {
-            set strap [dict get {vdd 0.5 g1 1.5 x 2.0} $net]
-            lead $end $head [expr {$head - $strap}]
-            switch $net {
-                vdd {}
-                default {bus $s $net [expr {$head - $strap}] $end}
-            }
-        }
-        set at [expr {$at + [span $key] + 1.0}]
-    }
-    set edge($s) [expr {$s * ($at - 0.4)}]
-}
-
-set yvdd [expr {$head - 0.5}]
-hwire m3 $yvdd [expr {min($edge(-1), $tx(-1,vdd))}] [expr {max($edge(1), $tx(1,vdd))}] 0.3
-tap -1 vdd $yvdd
-tap 1 vdd $yvdd
-label_at vdd m3 0 $yvdd
-bus 1 rep [expr {$head - 1.0}] $tx(1,out)
-ring $edge(-1) [expr {$head - 1.0}] $edge(1) [expr {$head + $tallest + 1.4}]
-set yvss [expr {$head - 3.5}]
-bus -1 vss $yvss $edge(-1)
-via 1 $edge(-1) $yvss 3
-vwire m1 $edge(-1) $yvss [expr {$head - 1.0}] 0.16
-set y [expr {$yvss - 1.0}]
-
-# range switch: M9 and M8 drive low_range_b, the gate of M6 from vdd onto fcg_out
-lassign [fingering fcg m9] wf9 l9 nf9
-lassign [fingering fcg m8] wf8 l8 nf8
-lassign [fingering fcg m6] wf6 l6 nf6
-set c9 [fet nmos $wf9 $l9 $nf9 1 0.36]
-set c8 [fet pmos $wf8 $l8 $nf8 1 0.36]
-set y6 [expr {min(1.26, $wf6 / 2.0 - 0.285)}]
-set c6 [fet pmos $wf6 $l6 $nf6 1 [expr {$y6 + 0.15}]]
-lassign [halfsize $c9] h9 v9
-lassign [halfsize $c8] h8 v8
-lassign [halfsize $c6] h6 v6
-set v [expr {max($v6, $v8, $v9) + 0.5}]
-set ysw [expr {$y - $v}]
-foreach s {-1 1} {
-    set x6 [expr {$s * ($h6 + 0.6)}]
-    set x8 [expr {$s * (2 * $h6 + 1.6 + $h8)}]
-    set x9 [expr {$s * (2 * $h6 + 2 * $h8 + 2.4 + $h9)}]
-    place $c6 $x6 $ysw
-    place $c8 $x8 $ysw
-    place $c9 $x9 $ysw
-    set cols6 [columns $x6 $nf6 $l6]
-    set cols8 [columns $x8 $nf8 $l8]
-    set cols9 [columns $x9 $nf9 $l9]
-
-    # sources to their rings on Metal1
-    foreach {x cols h wf} [list $x6 $cols6 $h6 $wf6 $x8 $cols8 $h8 $wf8 $x9 [lindex $cols9 [expr {$s < 0 ? 0 : "end"}]] $h9 $wf9] {
-        foreach col [list [lindex $cols 0] [lindex $cols end]] {
-            set side [expr {$col < $x ? $x - $h + 0.46 : $x + $h - 0.46}]
-            rect m1 $col [expr {$ysw - $wf / 2.0 + 0.25}] $side [expr {$ysw + $wf / 2.0 - 0.25}]
-        }
-    }
-    via 1 [expr {$x9 + $s * ($h9 - 0.46)}] [expr {$ysw - 0.21}] 3
-    bus $s vss [expr {$ysw - 0.21}] [expr {$x9 + $s * ($h9 - 0.46)}]
-    foreach x [list [expr {$x8 - $s * ($h8 - 0.46)}] [expr {$x6 + $s * ($h6 - 0.46)}]] {
-        via 1 $x [expr {$ysw - 0.63}] 3
-    }
-    bus $s vdd [expr {$ysw - 0.63}] [expr {$x6 + $s * ($h6 - 0.46)}]
-    fingers $x6 $ysw $nf6 $l6 $y6 -$y6
-    hwire m3 [expr {$ysw + $y6}] [lindex $cols6 0] [lindex $cols6 end]
-    bus $s out [expr {$ysw - $y6}] [lindex $cols6 1]
-
-    # low_range_b, up to the gate of M6 on Metal4
-    set inner9 [lindex $cols9 [expr {$s < 0 ? "end" : 0}]]
-    set xj [expr {$s * (2 * $h6 + 1.1)}]
-    set yg6 [expr {$ysw + [gatey $wf6]}]
-    via 2 $inner9 [expr {$ysw + 0.21}]
-    via 2 [lindex $cols8 1] [expr {$ysw + 0.21}]
-    hwire m3 [expr {$ysw + 0.21}] $inner9 $xj
-    gatevia $x6 $yg6 $l6
-    hwire m3 $yg6 $x6 $xj
-    via 3 $xj [expr {$ysw + 0.21}]
-    via 3 $xj $yg6
-    vwire m4 $xj [expr {$ysw + 0.21}] $yg6
-
-    gatevia $x8 [expr {$ysw + [gatey $wf8]}] $l8
-    gatevia $x9 [expr {$ysw + [gatey $wf9]}] $l9
-    rect m2 [expr {$x9 - 0.355}] [expr {$ysw - [gatey $wf9] - 0.145}] [expr {$x9 + 0.355}] [expr {$ysw - [gatey $wf9] + 0.145}]
-    set edge($s) [expr {$x9 + $s * $h9}]
-}
-bus -1 lr [expr {$ysw + [gatey $wf9]}] $edge(1)
-label_at low_range m3 0 [expr {$ysw + [gatey $wf9]}]
-set y [expr {$ysw - $v}]
 
 # matched rows: a the signal path to the left, b the replica to the right, d dummies
 proc matched {key y} {
@@ -432,39 +344,171 @@ proc strap {key y xs letter s gate outer middle} {
 
 proc gap {key} {global width; expr {[gatey $width($key)] + 0.75}}
 
-# M1: gate g1, drain fcg_out, source in
-set y [expr {$y - [gap m1]}]
-set xs [matched m1 $y]
-strap m1 $y $xs a -1 {g1 1} {in 0.225} {out 0.675}
-strap m1 $y $xs b 1 {g1 -1} {in -0.225} {out -0.675}
-set y [expr {$y - [gap m1] - 0.6 - [gap m12]}]
+# rows of the block, from M1 at 0: the pair above it, M3 and M2 below
+set y1 0
+set yp [expr {$y1 + [gap m1] + 0.6 + [gap m12]}]
+set y3 [expr {$y1 - [gap m1] - 0.6 - [gap m3]}]
+set y2 [expr {$y3 - [gap m3] - 0.6 - [gap m2]}]
 
-# post-amplifier pair: gate fcg_out or fcg_ref, drain outn or outp, source sp or sn
-set xs [matched m12 $y]
-strap m12 $y $xs a -1 {out 1} {sp 0.63} {outn 0.21}
-strap m12 $y $xs b 1 {ref -1} {sn -0.63} {outp -0.21}
-set y [expr {$y - [gap m12] - 0.6}]
-set ycaps $y
-set y [expr {$y - [gap m3]}]
+# post-amplifier pair: gate fcg_out below and fcg_ref above, drains up to the loads, sources down
+set xs [matched m12 $yp]
+set ax {}
+set bx {}
+foreach {letter x} $xs {
+    if {$letter eq "a"} {lappend ax $x}
+    if {$letter eq "b"} {lappend bx $x}
+}
+set tx(-1,outn) [tcl::mathfunc::min {*}$ax]
+set tx(1,outp) [tcl::mathfunc::max {*}$bx]
+set ty(-1,outn) {}
+set ty(1,outp) {}
+strap m12 $yp $xs a -1 {out -1} {sp -1.0} {outn 1.0}
+strap m12 $yp $xs b 1 {ref 1} {sn -0.4} {outp 0.4}
+
+# M1: gate g1, drain fcg_out or fcg_rep, source in or ref_in
+set xs [matched m1 $y1]
+strap m1 $y1 $xs a -1 {g1 -1} {inv -0.8} {out 1.0}
+strap m1 $y1 $xs b 1 {g1 1} {inv -0.2} {rep 0.4}
 
 # M3: gate x, drain g1, source vss
-set xs [matched m3 $y]
-strap m3 $y $xs a -1 {x 1} {vss 0} {g1 0.45}
-strap m3 $y $xs b 1 {x -1} {vss 0} {g1 -0.45}
-foreach s {-1 1} {
-    via 1 [expr {$s * $rowhalf(m3)}] $y 3
-    bus $s vss $y [expr {-$s * $rowhalf(m3)}]
+set xs [matched m3 $y3]
+strap m3 $y3 $xs a -1 {x -1} {- 0} {g1 0.45}
+strap m3 $y3 $xs b 1 {x 1} {- 0} {g1 -0.45}
+hwire m3 $y3 -$rowhalf(m3) $rowhalf(m3)
+foreach s {-1 1} {via 1 [expr {$s * $rowhalf(m3)}] $y3 3}
+
+# M2: gate vb, drain x, source in or ref_in
+set xs [matched m2 $y2]
+lassign [strap m2 $y2 $xs a -1 {- 1} {inv -0.9} {x 0.9}] a1 a2
+lassign [strap m2 $y2 $xs b 1 {- 1} {inv -0.3} {x 0.3}] b1 b2
+hwire m3 [expr {$y2 + [gatey $width(m2)]}] [expr {min($a1, $b1)}] [expr {max($a2, $b2)}]
+label_at vb m3 0 [expr {$y2 + [gatey $width(m2)]}]
+
+# R3: the g1 ends level with the gate straps of M1, the vdd ends at the far heads
+foreach {s x} [list -1 -$col1 1 -$col2] {
+    set near [expr {$y1 + $s * [gatey $width(m1)]}]
+    lassign [dict get [stripes fcg.r3 $x $near -1 "" 1] a] first last
+    headvia $first $near
+    hwire m3 $near $first $tx($s,g1)
+    set far [far fcg.r3 $near -1]
+    headvia $last $far
+    bus -1 vdd $far $last
+    lappend rows(-1) $near $far
 }
-set y [expr {$y - [gap m3] - 0.6 - [gap m2]}]
 
-# M2: gate vb, drain x, source in
-set xs [matched m2 $y]
-lassign [strap m2 $y $xs a -1 {- 1} {in 0.225} {x 0.675}] a1 a2
-lassign [strap m2 $y $xs b 1 {- 1} {in -0.225} {x -0.675}] b1 b2
-hwire m3 [expr {$y + [gatey $width(m2)]}] [expr {min($a1, $b1)}] [expr {max($a2, $b2)}]
-label_at vb m3 0 [expr {$y + [gatey $width(m2)]}]
-set y [expr {$y - [gap m2] - 0.6}]
+# R2: both heads low, the x end level with its strap in M2
+foreach {s x near} [list -1 $col1 [expr {$y2 + 0.9}] 1 $col2 [expr {$y2 - 1.5}]] {
+    lassign [dict get [stripes fcg.r2 $x $near] a] first last
+    headvia $first $near
+    hwire m3 $near $tx($s,x) $first
+    if {$s > 0} {tap 1 x $near}
+    if {$s < 0} {
+        lead $last $near [expr {$near - 0.5}]
+        bus 1 vdd [expr {$near - 0.5}] $last
+    } else {
+        headvia $last $near
+        bus 1 vdd $near $last
+    }
+    lappend rows(1) $near [far fcg.r2 $near]
+}
 
+# column rings, tied with the row rings to vss below the block
+set bottom [expr {$y2 - [gap m2]}]
+foreach s {-1 1} {
+    set low($s) [expr {[tcl::mathfunc::min {*}$rows($s)] - 1.0}]
+    ring [expr {min($s * $inner, $s * $outer)}] $low($s) [expr {max($s * $inner, $s * $outer)}] [expr {[tcl::mathfunc::max {*}$rows($s)] + 1.0}]
+    set bottom [expr {min($bottom, $low($s))}]
+}
+set yin [expr {$bottom - 0.6}]
+set yvss [expr {$bottom - 1.2}]
+foreach s {-1 1} {
+    vwire m1 [expr {$s * $rowmax}] $yvss [expr {$yp + [gap m12]}] 0.16
+    vwire m1 [expr {$s * $inner}] $yvss $low($s) 0.16
+    via 1 [expr {$s * $rowmax}] $yvss 3
+    via 1 [expr {$s * $inner}] $yvss 3
+    bus $s vss $yvss [expr {$s * $rowmax}]
+    tap $s inv $yin
+    bus $s in $yin $tx($s,inv)
+}
+set y [expr {$yvss - 0.6}]
+
+# loads from vdd above the pair: R1 of both paths side by side on the axis, M6 beside them,
+# the post-amplifier loads and Rf further out
+set head [expr {$yp + [gap m12] + 4.0}]
+set yvdd [expr {$head - 0.5}]
+set ends [stripes fcg.r1 0 $head 1 ab]
+headvia -$r1x $head
+hwire m3 $head [expr {-$r1x - 0.6}] -$r1x
+tap -1 out $head
+headvia $r1x $head
+hwire m3 $head $r1x $tx(1,rep)
+tap 1 rep $head
+set top [far fcg.r1 $head]
+set xv [expr {-$r1x - 1.05}]
+headvia -$r1x $top
+headvia $r1x $top
+hwire m3 $top $xv $r1x
+via 3 $xv $top
+
+lassign [fingering fcg m6] wf6 l6 nf6
+set y6 [expr {min(1.26, $wf6 / 2.0 - 0.285)}]
+set c6 [fet pmos $wf6 $l6 $nf6 1 [expr {$y6 + 0.15}]]
+lassign [halfsize $c6] h6 v6
+set ysw [expr {$yvdd + $v6 - 0.46}]
+foreach {s net} {-1 out 1 rep} {
+    set x6 [expr {$s * (2.2 + $h6)}]
+    set cols6 [columns $x6 $nf6 $l6]
+    place $c6 $x6 $ysw
+    foreach col [list [lindex $cols6 0] [lindex $cols6 end]] {
+        set side [expr {$col < $x6 ? $x6 - $h6 + 0.46 : $x6 + $h6 - 0.46}]
+        rect m1 $col [expr {$ysw - $wf6 / 2.0 + 0.25}] $side [expr {$ysw + $wf6 / 2.0 - 0.25}]
+    }
+    fingers $x6 $ysw $nf6 $l6 $y6 -$y6
+    hwire m3 [expr {$ysw + $y6}] [lindex $cols6 0] [expr {$s < 0 ? $xv : [lindex $cols6 end]}]
+    bus $s $net [expr {$ysw - $y6}] [lindex $cols6 1]
+    foreach dx [list [expr {0.46 - $h6}] [expr {$h6 - 0.46}]] {via 1 [expr {$x6 + $dx}] $yvdd 3}
+
+    # low_range_b to the gate, down beside M6
+    set xj [expr {$s * (2.2 + 2 * $h6 + 0.5)}]
+    set yg6 [expr {$ysw + [gatey $wf6]}]
+    gatevia $x6 $yg6 $l6
+    hwire m3 $yg6 $x6 $xj
+    via 3 $xj $yg6
+    vwire m4 $xj [expr {$head - 3.0}] $yg6
+    via 3 $xj [expr {$head - 3.0}]
+    bus $s lrb [expr {$head - 3.0}] $xj
+}
+via 3 $xv [expr {$ysw + $y6}]
+vwire m4 $xv [expr {$ysw + $y6}] $top
+
+set xl [expr {2.2 + 2 * $h6 + 1.2 + [span postamp.r12] / 2.0}]
+foreach {s net} {-1 outn 1 outp} {
+    lassign [dict get [stripes postamp.r12 [expr {$s * $xl}] $head] a] west east
+    if {$s > 0} {lassign [list $east $west] west east}
+    lead $east $head [expr {$head - 1.5}]
+    bus $s $net [expr {$head - 1.5}] $east
+    lead $west $head $yvdd
+    set edge($s) [expr {$s * ($xl + [span postamp.r12] / 2.0 + 0.6)}]
+}
+set xf [expr {$xl + [span postamp.r12] / 2.0 + 1.0 + [span lowpass.rf] / 2.0}]
+lassign [dict get [stripes lowpass.rf $xf $head] a] west east
+lead $west $head [expr {$head - 2.5}]
+bus 1 rep [expr {$head - 2.5}] $west
+lead $east $head [expr {$head - 2.0}]
+bus 1 ref [expr {$head - 2.0}] $east
+set edge(1) [expr {$xf + [span lowpass.rf] / 2.0 + 0.6}]
+
+hwire m3 $yvdd $tx(-1,vdd) $tx(1,vdd) 0.3
+tap -1 vdd $yvdd
+tap 1 vdd $yvdd
+label_at vdd m3 0 $yvdd
+set tallest [tcl::mathfunc::max [lindex $piece(fcg.r1) 1] [lindex $piece(postamp.r12) 1] [lindex $piece(lowpass.rf) 1]]
+ring $edge(-1) [expr {$head - 1.8}] $edge(1) [expr {$head + $tallest + 1.4}]
+bus -1 vss [expr {$head - 3.5}] $edge(-1)
+via 1 $edge(-1) [expr {$head - 3.5}] 3
+vwire m1 $edge(-1) [expr {$head - 3.5}] [expr {$head - 1.8}] 0.16
+
+set ycaps $y
 # tails of the post-amplifier, mirrored about the axis, each in two stacked halves
 lassign [fingering postamp m34] wf l nf
 set tail [fet nmos $wf $l $nf 1 0.6]
@@ -492,45 +536,23 @@ vwire m4 0 {*}$gates
 label_at nb_pa m3 0 [lindex $gates 0]
 set y [expr {$y - 0.5}]
 
-# post-amplifier loads and degeneration, and the replica low-pass resistor
-set tallest [expr {max([lindex $piece(postamp.r12) 1], [lindex $piece(postamp.r3) 1], [lindex $piece(lowpass.rf) 1])}]
-set head [expr {$y - $tallest - 1.6}]
-lassign [dict get [stripes postamp.r3 0 $head] a] west east
-lead $west $head [expr {$head - 1.0}]
-bus -1 sp [expr {$head - 1.0}] $west
-lead $east $head [expr {$head - 1.0}]
-bus 1 sn [expr {$head - 1.0}] $east
-set at [expr {[span postamp.r3] / 2.0 + 1.0}]
-foreach {s net} {-1 outn 1 outp} {
-    lassign [dict get [stripes postamp.r12 [expr {$s * ($at + [span postamp.r12] / 2.0)}] $head] a] west east
-    if {$s > 0} {lassign [list $east $west] west east}
-    lead $east $head [expr {$head - 1.5}]
-    bus $s $net [expr {$head - 1.5}] $east
-    lead $west $head [expr {$head - 2.0}]
-    bus $s vdd [expr {$head - 2.0}] $west
-    set edge($s) [expr {$s * ($at + [span postamp.r12] + 0.6)}]
-}
-lassign [dict get [stripes lowpass.rf [expr {$edge(1) + 0.4 + [span lowpass.rf] / 2.0}] $head] a] west east
-lead $west $head [expr {$head - 3.0}]
-bus 1 rep [expr {$head - 3.0}] $west
-lead $east $head [expr {$head - 3.5}]
-bus 1 ref [expr {$head - 3.5}] $east
-set edge(1) [expr {$edge(1) + [span lowpass.rf] + 1.0}]
-ring $edge(-1) [expr {$head - 1.0}] $edge(1) [expr {$head + $tallest + 1.4}]
-bus -1 vss [expr {$head - 2.5}] $edge(-1)
-via 1 $edge(-1) [expr {$head - 2.5}] 3
-vwire m1 $edge(-1) [expr {$head - 2.5}] [expr {$head - 1.0}] 0.16
-set y [expr {$head - 4.5}]
-
-# DC sinks M5, and M7 that switches R5 in
+# DC sinks M5, M7 that switches R5 in, and the range inverter M8 and M9 at the ends
 lassign [fingering fcg m5] wf5 l5 nf5
 lassign [fingering fcg m7] wf7 l7 nf7
+lassign [fingering fcg m8] wf8 l8 nf8
+lassign [fingering fcg m9] wf9 l9 nf9
 set c5 [fet nmos $wf5 $l5 $nf5 1 0.6]
 set c7 [fet nmos $wf7 $l7 $nf7 1 0.6]
+set c8 [fet pmos $wf8 $l8 $nf8 1 0.36]
+set c9 [fet nmos $wf9 $l9 $nf9 1 0.36]
 lassign [halfsize $c5] h5 v5
 lassign [halfsize $c7] h7 v7
+lassign [halfsize $c8] h8 v8
+lassign [halfsize $c9] h9 v9
 set v [expr {max($v5, $v7) + 0.5}]
 set ys [expr {$y - $v}]
+set ylr [expr {$ys - [gatey $wf7]}]
+set yinv [expr {$ylr - [gatey $wf8]}]
 foreach {s gate} {-1 ctrl 1 sink_ref} {
     set x7 [expr {$s * ($h7 + 0.3)}]
     set x5 [expr {$s * (2 * $h7 + 0.9 + $h5)}]
@@ -548,35 +570,71 @@ foreach {s gate} {-1 ctrl 1 sink_ref} {
     gatevia $x5 [expr {$ys + [gatey $wf5]}] $l5
     hwire m3 [expr {$ys + [gatey $wf5]}] [lindex $cols5 0] [lindex $cols5 end]
     label_at $gate m3 $x5 [expr {$ys + [gatey $wf5]}]
-    gatevia $x7 [expr {$ys - [gatey $wf7]}] $l7
+    gatevia $x7 $ylr $l7
     hwire m3 [expr {$ys - 0.45}] [lindex $cols7 1] [lindex $cols7 end-1]
-    set step($s) [lindex $cols7 [expr {$s < 0 ? "end-1" : 1}]]
-    set edge($s) $x7
+    set step($s) [lindex $cols7 [expr {$s < 0 ? 1 : "end-1"}]]
+
+    set x8 [expr {$s * (2 * $h7 + 2 * $h5 + 1.9 + $h8)}]
+    set x9 [expr {$s * (2 * $h7 + 2 * $h5 + 2 * $h8 + 2.7 + $h9)}]
+    set cols8 [columns $x8 $nf8 $l8]
+    set cols9 [columns $x9 $nf9 $l9]
+    place $c8 $x8 $yinv
+    place $c9 $x9 $yinv
+    foreach {x cols h wf} [list $x8 $cols8 $h8 $wf8 $x9 [lindex $cols9 [expr {$s < 0 ? 0 : "end"}]] $h9 $wf9] {
+        foreach col [list [lindex $cols 0] [lindex $cols end]] {
+            set side [expr {$col < $x ? $x - $h + 0.46 : $x + $h - 0.46}]
+            rect m1 $col [expr {$yinv - $wf / 2.0 + 0.25}] $side [expr {$yinv + $wf / 2.0 - 0.25}]
+        }
+    }
+    set inner9 [lindex $cols9 [expr {$s < 0 ? "end" : 0}]]
+    via 2 $inner9 [expr {$yinv + 0.21}]
+    via 2 [lindex $cols8 1] [expr {$yinv + 0.21}]
+    bus $s lrb [expr {$yinv + 0.21}] $inner9 [lindex $cols8 1]
+    via 1 [expr {$x9 + $s * ($h9 - 0.46)}] [expr {$yinv - 0.21}] 3
+    bus $s vss [expr {$yinv - 0.21}] [expr {$x9 + $s * ($h9 - 0.46)}]
+    via 1 [expr {$x8 - $s * ($h8 - 0.46)}] [expr {$yinv - 0.63}] 3
+    bus $s vdd [expr {$yinv - 0.63}] [expr {$x8 - $s * ($h8 - 0.46)}]
+    gatevia $x8 $ylr $l8
+    gatevia $x9 $ylr $l9
+    rect m2 [expr {$x9 - 0.355}] [expr {$yinv - [gatey $wf9] - 0.145}] [expr {$x9 + 0.355}] [expr {$yinv - [gatey $wf9] + 0.145}]
+    set edge($s) $x9
 }
-bus -1 lr [expr {$ys - [gatey $wf7]}] $edge(1)
+hwire m3 $ylr $edge(-1) $edge(1)
+label_at low_range m3 0 $ylr
 set y [expr {$ys - $v}]
 
-# input resistors: R5 to M7 on the inside, R4 to vss outside
-set tallest [expr {max([lindex $piece(fcg.r4) 1], [lindex $piece(fcg.r5) 1])}]
+# input resistors R5 and R4 beside the post-amplifier's R3, one piece each
+set tallest [tcl::mathfunc::max [lindex $piece(fcg.r4) 1] [lindex $piece(fcg.r5) 1] [lindex $piece(postamp.r3) 1]]
 set head [expr {$y - $tallest - 1.6}]
+set ytop [expr {$head + $tallest + 1.4}]
+stripes postamp.r3 0 $head
+lead 0 $head [expr {$head - 1.0}]
+bus -1 sp [expr {$head - 1.0}] 0
+set far [far postamp.r3 $head]
+headvia 0 $far
+bus 1 sn $far 0
+set x5 [expr {[span postamp.r3] / 2.0 + 1.0 + [span fcg.r5] / 2.0}]
+set x4 [expr {$x5 + [span fcg.r5] / 2.0 + 1.0 + [span fcg.r4] / 2.0}]
 foreach s {-1 1} {
-    lassign [dict get [stripes fcg.r5 [expr {$s * ([span fcg.r5] / 2.0 + 0.5)}] $head] a] west east
-    if {$s > 0} {lassign [list $east $west] west east}
-    lead $east $head [expr {$head - 1.0}]
-    hwire m3 [expr {$head - 1.0}] $east [expr {$step($s) - $s * 0.6}]
-    via 3 $step($s) [expr {$head - 1.0}]
-    via 3 $step($s) [expr {$ys - 0.45}]
-    vwire m4 $step($s) [expr {$ys - 0.45}] [expr {$head - 1.0}]
-    lead $west $head [expr {$head - 1.5}]
-    bus $s in [expr {$head - 1.5}] $west
-    lassign [dict get [stripes fcg.r4 [expr {$s * ([span fcg.r5] + 1.5 + [span fcg.r4] / 2.0)}] $head] a] west east
-    if {$s > 0} {lassign [list $east $west] west east}
-    lead $east $head [expr {$head - 1.5}]
-    lead $west $head [expr {$head - 2.0}]
-    bus $s vss [expr {$head - 2.0}] $west
-    set edge($s) [expr {$s * ([span fcg.r5] + [span fcg.r4] + 2.1)}]
+    set x [expr {$s * $x5}]
+    stripes fcg.r5 $x $head
+    set far [far fcg.r5 $head]
+    headvia $x $far
+    hwire m3 $far [expr {$x - 0.3}] [expr {$x + 0.3}]
+    via 3 $x $far
+    vwire m4 $x $far [expr {$ys - 0.45}]
+    via 3 $x [expr {$ys - 0.45}]
+    hwire m3 [expr {$ys - 0.45}] $step($s) $x
+    lead $x $head [expr {$head - 1.5}]
+    set x [expr {$s * $x4}]
+    stripes fcg.r4 $x $head
+    lead $x $head [expr {$head - 1.5}]
+    bus $s in [expr {$head - 1.5}] $x [expr {$s * $x5}]
+    vwire m2 $x [far fcg.r4 $head] $ytop
+    via 1 $x $ytop 2
+    set edge($s) [expr {$s * ($x4 + [span fcg.r4] / 2.0 + 0.6)}]
 }
-ring $edge(-1) [expr {$head - 1.0}] $edge(1) [expr {$head + $tallest + 1.4}]
+ring $edge(-1) [expr {$head - 1.0}] $edge(1) $ytop
 bus -1 vss [expr {$head - 2.5}] $edge(-1)
 via 1 $edge(-1) [expr {$head - 2.5}] 3
 vwire m1 $edge(-1) [expr {$head - 2.5}] [expr {$head - 1.0}] 0.16
@@ -602,7 +660,7 @@ proc downlink {s net x y} {
     extend $s $net $y
 }
 
-# degeneration halves on the axis, bottom plates on opposite sources
+# degeneration halves over the tails, bottom plates on opposite sources
 lassign [size postamp c1] w l
 set plate [expr {$w / 2.0 + 0.6}]
 set ya [expr {$ycaps - $plate}]
@@ -613,12 +671,13 @@ uplink -1 sp [expr {-$w / 2.0 + 0.2}] $ya
 downlink 1 sn $plate $ya
 uplink 1 sn [expr {$w / 2.0 - 0.2}] $yb
 downlink -1 sp -$plate $yb
+set below [expr {$yb - $plate - 3.6}]
 
-# replica low-pass capacitor, its top plate up to fcg_ref
-set ytop [expr {$yb - $plate - 3.6}]
+# replica low-pass capacitor over the input resistors, its top plate up to fcg_ref
 lassign [size lowpass cf] w l
 set plate [expr {$w / 2.0 + 0.6}]
-set yc [expr {$ytop - $plate}]
+set yc [expr {min($head + $tallest / 2.0, $below - $plate)}]
+set ytop [expr {$yc + $plate}]
 set xt $tx(1,ref)
 place [cmim $w $l] 0 $yc
 rect m6 [expr {$xt - 0.82}] [expr {$yc + $w / 2.0 - 0.3}] [expr {$xt + 0.82}] [expr {$ytop + 2.6}]
@@ -629,14 +688,12 @@ extend 1 ref [expr {$ytop + 1.1}]
 downlink 1 vdd $plate [expr {$yc - 2.0}]
 
 # trunks and ports
-foreach s {-1 1} {
-    foreach net [list out {*}$trunks($s)] {
-        if {$net ne "-" && [llength $ty($s,$net)] > 1} {
-            vwire m4 $tx($s,$net) [tcl::mathfunc::min {*}$ty($s,$net)] [tcl::mathfunc::max {*}$ty($s,$net)]
-        }
+foreach key [array names ty] {
+    if {[llength $ty($key)] > 1} {
+        vwire m4 $tx($key) [tcl::mathfunc::min {*}$ty($key)] [tcl::mathfunc::max {*}$ty($key)]
     }
 }
-foreach {s net name} {-1 in in 1 in ref_in -1 outn outn 1 outp outp -1 vss vss -1 out fcg_out 1 out fcg_rep 1 ref fcg_ref} {
+foreach {s net name} {-1 in in 1 in ref_in -1 outn outn 1 outp outp -1 vss vss -1 out fcg_out 1 rep fcg_rep 1 ref fcg_ref} {
     label_at $name m4 $tx($s,$net) [lindex $ty($s,$net) 0]
 }
 
