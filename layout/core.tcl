@@ -110,10 +110,11 @@ proc generate {name generator parameters} {
 }
 
 # Metal2 on sources and drains reaches only to the straps at +-reach, because
-# every drain couples through it to the sources beside.
+# every drain couples through it to the sources beside. At reach 0 there is none, and
+# the fast devices get a single via stack at their strap instead.
 proc fet {type wf l nf guard reach} {
     set contact [expr {$l < 0.42 ? $wf - 0.36 : $wf - 0.15}]
-    set cover [expr {min(int(ceil(200 * ($reach - 0.045) / $contact)), $l < 0.42 ? 100 : 80)}]
+    set cover [expr {$reach > 0 ? min(int(ceil(200 * ($reach - 0.045) / $contact)), $l < 0.42 ? 100 : 80) : 0}]
     generate ${type}_[string map {. p} "${wf}_${l}_${nf}_${guard}_$cover"] sg13_lv_$type \
         [list w $wf l $l nf $nf guard $guard conn_gates 1 viasrc $cover viadrn $cover]
 }
@@ -153,11 +154,11 @@ proc columns {x nf l} {
 }
 
 # Via2 from each contact column to the strap of its net, even or odd
-proc fingers {x y nf l even odd} {
+proc fingers {x y nf l even odd {from 2}} {
     set i 0
     foreach column [columns $x $nf $l] {
         set slot [expr {$i % 2 ? $odd : $even}]
-        if {$slot ne ""} {via 2 $column [expr {$y + $slot}]}
+        if {$slot ne ""} {via $from $column [expr {$y + $slot}] 3}
         incr i
     }
 }
@@ -238,10 +239,9 @@ proc lead {x head y} {
 load core
 
 # matched rows of two-finger units
-array set reach {m1 1.15 m2 1.05 m3 0.6 m12 1.15}
 foreach {key group} {m1 fcg m2 fcg m3 fcg m12 postamp} {
     lassign [fingering $group $key] width($key) len($key) nf
-    set unit($key) [fet nmos $width($key) $len($key) 2 0 $reach($key)]
+    set unit($key) [fet nmos $width($key) $len($key) 2 0 0]
     set order($key) d
     for {set i 0} {$i < $nf / 4} {incr i} {append order($key) abba}
     if {$nf % 4} {append order($key) ab}
@@ -271,12 +271,12 @@ foreach s {-1 1} {
     }
 }
 
-# Metal4 inside: fcg_out and fcg_rep down from R1, g1 and x beside the block, in and ref_in
-# from M1 through M2 and on below the block
+# Metal4 inside: fcg_out and fcg_rep down from R1, the signal's g1, x and in over the outer
+# signal units of the block, the replica's beside it
 set r1x [expr {([lindex $piece(fcg.r1) 0] + 0.18) / 2.0}]
-array set tx [list -1,out -$r1x 1,rep 1.6 -1,inv 0 1,inv 1.0 \
-    -1,g1 [expr {-$rowmax - 0.6}] 1,g1 [expr {-$rowmax - 1.5}] \
-    -1,x [expr {$rowmax + 0.6}] 1,x [expr {$rowmax + 1.5}]]
+set unitx [expr {1.5 * $upitch(m1)}]
+array set tx [list -1,out -$r1x 1,rep 1.6 -1,inv $unitx 1,inv 1.0 \
+    -1,g1 -$unitx 1,g1 [expr {-$rowmax - 0.6}] -1,x -$unitx 1,x [expr {$rowmax + 0.6}]]
 foreach key {-1,out 1,rep -1,inv 1,inv -1,g1 1,g1 -1,x 1,x} {set ty($key) {}}
 
 proc extend {s net y} {
@@ -328,7 +328,7 @@ proc strap {key y xs letter s gate outer middle} {
     set units {}
     foreach {l x} $xs {
         if {$l ne $letter} continue
-        fingers $x $y 2 $len($key) [lindex $outer 1] [lindex $middle 1]
+        fingers $x $y 2 $len($key) [lindex $outer 1] [lindex $middle 1] 1
         gatevia $x [expr {$y + $yg}] $len($key)
         lappend units $x
     }
@@ -362,25 +362,25 @@ set tx(-1,outn) [tcl::mathfunc::min {*}$ax]
 set tx(1,outp) [tcl::mathfunc::max {*}$bx]
 set ty(-1,outn) {}
 set ty(1,outp) {}
-strap m12 $yp $xs a -1 {out -1} {sp -1.0} {outn 1.0}
-strap m12 $yp $xs b 1 {ref 1} {sn -0.4} {outp 0.4}
+strap m12 $yp $xs a -1 {out -1} {sp -1.5} {outn 1.5}
+strap m12 $yp $xs b 1 {ref 1} {sn -0.5} {outp 0.5}
 
 # M1: gate g1, drain fcg_out or fcg_rep, source in or ref_in
 set xs [matched m1 $y1]
-strap m1 $y1 $xs a -1 {g1 -1} {inv -0.8} {out 1.0}
-strap m1 $y1 $xs b 1 {g1 1} {inv -0.2} {rep 0.4}
+strap m1 $y1 $xs a -1 {g1 -1} {inv -1.5} {out 1.5}
+strap m1 $y1 $xs b 1 {g1 1} {inv -0.5} {rep 0.5}
 
 # M3: gate x, drain g1, source vss
 set xs [matched m3 $y3]
-strap m3 $y3 $xs a -1 {x -1} {- 0} {g1 0.45}
-strap m3 $y3 $xs b 1 {x 1} {- 0} {g1 -0.45}
+strap m3 $y3 $xs a -1 {x -1} {- 0} {g1 1.2}
+strap m3 $y3 $xs b 1 {x 1} {- 0} {g1 -1.2}
 hwire m3 $y3 -$rowhalf(m3) $rowhalf(m3)
 foreach s {-1 1} {via 1 [expr {$s * $rowhalf(m3)}] $y3 3}
 
 # M2: gate vb, drain x, source in or ref_in
 set xs [matched m2 $y2]
-lassign [strap m2 $y2 $xs a -1 {- 1} {inv -0.9} {x 0.9}] a1 a2
-lassign [strap m2 $y2 $xs b 1 {- 1} {inv -0.3} {x 0.3}] b1 b2
+lassign [strap m2 $y2 $xs a -1 {- 1} {inv -2.4} {x 2.4}] a1 a2
+lassign [strap m2 $y2 $xs b 1 {- 1} {inv 0.8} {x -0.8}] b1 b2
 hwire m3 [expr {$y2 + [gatey $width(m2)]}] [expr {min($a1, $b1)}] [expr {max($a2, $b2)}]
 label_at vb m3 0 [expr {$y2 + [gatey $width(m2)]}]
 
@@ -397,7 +397,7 @@ foreach {s x} [list -1 -$col1 1 -$col2] {
 }
 
 # R2: both heads low, the x end level with its strap in M2
-foreach {s x near} [list -1 $col1 [expr {$y2 + 0.9}] 1 $col2 [expr {$y2 - 1.5}]] {
+foreach {s x near} [list -1 $col1 [expr {$y2 + 2.4}] 1 $col2 [expr {$y2 - 1.5}]] {
     lassign [dict get [stripes fcg.r2 $x $near] a] first last
     headvia $first $near
     hwire m3 $near $tx($s,x) $first
@@ -419,16 +419,17 @@ foreach s {-1 1} {
     ring [expr {min($s * $inner, $s * $outer)}] $low($s) [expr {max($s * $inner, $s * $outer)}] [expr {[tcl::mathfunc::max {*}$rows($s)] + 1.0}]
     set bottom [expr {min($bottom, $low($s))}]
 }
-set yin [expr {$bottom - 0.6}]
-set yvss [expr {$bottom - 1.2}]
+set yin(-1) [expr {$bottom - 0.6}]
+set yin(1) [expr {$bottom - 1.2}]
+set yvss [expr {$bottom - 1.8}]
 foreach s {-1 1} {
     vwire m1 [expr {$s * $rowmax}] $yvss [expr {$yp + [gap m12]}] 0.16
     vwire m1 [expr {$s * $inner}] $yvss $low($s) 0.16
     via 1 [expr {$s * $rowmax}] $yvss 3
     via 1 [expr {$s * $inner}] $yvss 3
     bus $s vss $yvss [expr {$s * $rowmax}]
-    tap $s inv $yin
-    bus $s in $yin $tx($s,inv)
+    tap $s inv $yin($s)
+    bus $s in $yin($s) $tx($s,inv)
 }
 set y [expr {$yvss - 0.6}]
 
@@ -451,8 +452,8 @@ hwire m3 $top $xv $r1x
 via 3 $xv $top
 
 lassign [fingering fcg m6] wf6 l6 nf6
-set y6 [expr {min(1.26, $wf6 / 2.0 - 0.285)}]
-set c6 [fet pmos $wf6 $l6 $nf6 1 [expr {$y6 + 0.15}]]
+set y6 0.6
+set c6 [fet pmos $wf6 $l6 $nf6 1 0]
 lassign [halfsize $c6] h6 v6
 set ysw [expr {$yvdd + $v6 - 0.46}]
 foreach {s net} {-1 out 1 rep} {
@@ -463,7 +464,7 @@ foreach {s net} {-1 out 1 rep} {
         set side [expr {$col < $x6 ? $x6 - $h6 + 0.46 : $x6 + $h6 - 0.46}]
         rect m1 $col [expr {$ysw - $wf6 / 2.0 + 0.25}] $side [expr {$ysw + $wf6 / 2.0 - 0.25}]
     }
-    fingers $x6 $ysw $nf6 $l6 $y6 -$y6
+    fingers $x6 $ysw $nf6 $l6 $y6 -$y6 1
     hwire m3 [expr {$ysw + $y6}] [lindex $cols6 0] [expr {$s < 0 ? $xv : [lindex $cols6 end]}]
     bus $s $net [expr {$ysw - $y6}] [lindex $cols6 1]
     foreach dx [list [expr {0.46 - $h6}] [expr {$h6 - 0.46}]] {via 1 [expr {$x6 + $dx}] $yvdd 3}
