@@ -111,12 +111,15 @@ proc generate {name generator parameters} {
 
 # Metal2 on sources and drains reaches only to the straps at +-reach, because
 # every drain couples through it to the sources beside. At reach 0 there is none, and
-# the fast devices get a single via stack at their strap instead.
-proc fet {type wf l nf guard reach} {
+# the fast devices get a single via stack at their strap instead. Contacts (percent of
+# the finger) can stop short of the finger ends for the same reason: the Metal1 between
+# a drain and its sources is the larger part of their coupling, and the silicided
+# ends add well under an ohm at these finger widths.
+proc fet {type wf l nf guard reach {contacts 100}} {
     set contact [expr {$l < 0.42 ? $wf - 0.36 : $wf - 0.15}]
     set cover [expr {$reach > 0 ? min(int(ceil(200 * ($reach - 0.045) / $contact)), $l < 0.42 ? 100 : 80) : 0}]
-    generate ${type}_[string map {. p} "${wf}_${l}_${nf}_${guard}_$cover"] sg13_lv_$type \
-        [list w $wf l $l nf $nf guard $guard conn_gates 1 viasrc $cover viadrn $cover]
+    generate ${type}_[string map {. p} "${wf}_${l}_${nf}_${guard}_${cover}_$contacts"] sg13_lv_$type \
+        [list w $wf l $l nf $nf guard $guard conn_gates 1 viasrc $cover viadrn $cover diffcov $contacts]
 }
 
 proc rsil {w l nx} {
@@ -239,9 +242,10 @@ proc lead {x head y} {
 load core
 
 # matched rows of two-finger units
+array set contacts {m1 60 m2 50 m3 60 m12 100}
 foreach {key group} {m1 fcg m2 fcg m3 fcg m12 postamp} {
     lassign [fingering $group $key] width($key) len($key) nf
-    set unit($key) [fet nmos $width($key) $len($key) 2 0 0]
+    set unit($key) [fet nmos $width($key) $len($key) 2 0 0 $contacts($key)]
     set order($key) d
     for {set i 0} {$i < $nf / 4} {incr i} {append order($key) abba}
     if {$nf % 4} {append order($key) ab}
@@ -367,8 +371,8 @@ strap m12 $yp $xs b 1 {ref 1} {sn -0.5} {outp 0.5}
 
 # M1: gate g1, drain fcg_out or fcg_rep, source in or ref_in
 set xs [matched m1 $y1]
-strap m1 $y1 $xs a -1 {g1 -1} {inv -1.5} {out 1.5}
-strap m1 $y1 $xs b 1 {g1 1} {inv -0.5} {rep 0.5}
+strap m1 $y1 $xs a -1 {g1 -1} {inv -1.35} {out 1.35}
+strap m1 $y1 $xs b 1 {g1 1} {inv -0.45} {rep 0.45}
 
 # M3: gate x, drain g1, source vss
 set xs [matched m3 $y3]
@@ -453,7 +457,7 @@ via 3 $xv $top
 
 lassign [fingering fcg m6] wf6 l6 nf6
 set y6 0.6
-set c6 [fet pmos $wf6 $l6 $nf6 1 0]
+set c6 [fet pmos $wf6 $l6 $nf6 1 0 50]
 lassign [halfsize $c6] h6 v6
 set ysw [expr {$yvdd + $v6 - 0.46}]
 foreach {s net} {-1 out 1 rep} {
