@@ -115,11 +115,13 @@ proc generate {name generator parameters} {
 # the finger) can stop short of the finger ends for the same reason: the Metal1 between
 # a drain and its sources is the larger part of their coupling, and the silicided
 # ends add well under an ohm at these finger widths.
-proc fet {type wf l nf guard reach {contacts 100}} {
+# Gate contacts on both ends (0), on top (1) or below (-1) only.
+proc fet {type wf l nf guard reach {contacts 100} {gates 0}} {
     set contact [expr {$l < 0.42 ? $wf - 0.36 : $wf - 0.15}]
     set cover [expr {$reach > 0 ? min(int(ceil(200 * ($reach - 0.045) / $contact)), $l < 0.42 ? 100 : 80) : 0}]
-    generate ${type}_[string map {. p} "${wf}_${l}_${nf}_${guard}_${cover}_$contacts"] sg13_lv_$type \
-        [list w $wf l $l nf $nf guard $guard conn_gates 1 viasrc $cover viadrn $cover diffcov $contacts]
+    generate ${type}_[string map {. p - m} "${wf}_${l}_${nf}_${guard}_${cover}_${contacts}_$gates"] sg13_lv_$type \
+        [list w $wf l $l nf $nf guard $guard conn_gates 1 viasrc $cover viadrn $cover diffcov $contacts \
+            topc [expr {$gates >= 0}] botc [expr {$gates <= 0}]]
 }
 
 proc rsil {w l nx} {
@@ -242,10 +244,15 @@ proc lead {x head y} {
 load core
 
 # matched rows of two-finger units
-array set contacts {m1 60 m2 50 m3 60 m12 100}
+# each path's units carry gate contacts on its strap's side only
+array set contacts {m1 50 m2 40 m3 40 m12 100}
+array set sides {m1 {a -1 b 1} m2 {a 1 b 1} m3 {a -1 b 1} m12 {a -1 b 1}}
 foreach {key group} {m1 fcg m2 fcg m3 fcg m12 postamp} {
     lassign [fingering $group $key] width($key) len($key) nf
-    set unit($key) [fet nmos $width($key) $len($key) 2 0 0 $contacts($key)]
+    set unit($key,d) [fet nmos $width($key) $len($key) 2 0 0 $contacts($key)]
+    foreach {letter side} $sides($key) {
+        set unit($key,$letter) [fet nmos $width($key) $len($key) 2 0 0 $contacts($key) $side]
+    }
     set order($key) d
     for {set i 0} {$i < $nf / 4} {incr i} {append order($key) abba}
     if {$nf % 4} {append order($key) ab}
@@ -312,7 +319,7 @@ proc matched {key y} {
     for {set k 0} {$k < $n} {incr k} {
         set x [expr {($k - ($n - 1) / 2.0) * $upitch($key)}]
         set letter [string index $order($key) $k]
-        place $unit($key) $x $y
+        place $unit($key,$letter) $x $y
         lappend xs $letter $x
         # a dummy is tied to the ring on Metal1, all of it
         if {$letter eq "d"} {
@@ -371,20 +378,20 @@ strap m12 $yp $xs b 1 {ref 1} {sn -0.5} {outp 0.5}
 
 # M1: gate g1, drain fcg_out or fcg_rep, source in or ref_in
 set xs [matched m1 $y1]
-strap m1 $y1 $xs a -1 {g1 -1} {inv -1.35} {out 1.35}
-strap m1 $y1 $xs b 1 {g1 1} {inv -0.45} {rep 0.45}
+strap m1 $y1 $xs a -1 {g1 -1} {inv -1.1} {out 1.1}
+strap m1 $y1 $xs b 1 {g1 1} {inv -0.37} {rep 0.37}
 
 # M3: gate x, drain g1, source vss
 set xs [matched m3 $y3]
-strap m3 $y3 $xs a -1 {x -1} {- 0} {g1 1.2}
-strap m3 $y3 $xs b 1 {x 1} {- 0} {g1 -1.2}
+strap m3 $y3 $xs a -1 {x -1} {- 0} {g1 0.8}
+strap m3 $y3 $xs b 1 {x 1} {- 0} {g1 -0.8}
 hwire m3 $y3 -$rowhalf(m3) $rowhalf(m3)
 foreach s {-1 1} {via 1 [expr {$s * $rowhalf(m3)}] $y3 3}
 
 # M2: gate vb, drain x, source in or ref_in
 set xs [matched m2 $y2]
-lassign [strap m2 $y2 $xs a -1 {- 1} {inv -2.4} {x 2.4}] a1 a2
-lassign [strap m2 $y2 $xs b 1 {- 1} {inv 0.8} {x -0.8}] b1 b2
+lassign [strap m2 $y2 $xs a -1 {- 1} {inv -1.8} {x 1.8}] a1 a2
+lassign [strap m2 $y2 $xs b 1 {- 1} {inv 0.6} {x -0.6}] b1 b2
 hwire m3 [expr {$y2 + [gatey $width(m2)]}] [expr {min($a1, $b1)}] [expr {max($a2, $b2)}]
 label_at vb m3 0 [expr {$y2 + [gatey $width(m2)]}]
 
@@ -401,7 +408,7 @@ foreach {s x} [list -1 -$col1 1 -$col2] {
 }
 
 # R2: both heads low, the x end level with its strap in M2
-foreach {s x near} [list -1 $col1 [expr {$y2 + 2.4}] 1 $col2 [expr {$y2 - 1.5}]] {
+foreach {s x near} [list -1 $col1 [expr {$y2 + 1.8}] 1 $col2 [expr {$y2 - 1.5}]] {
     lassign [dict get [stripes fcg.r2 $x $near] a] first last
     headvia $first $near
     hwire m3 $near $tx($s,x) $first
