@@ -245,7 +245,7 @@ load core
 
 # matched rows of two-finger units
 # each path's units carry gate contacts on its strap's side only
-array set contacts {m1 50 m2 40 m3 40 m12 100}
+array set contacts {m1 50 m2 40 m3 40 m12 60}
 array set sides {m1 {a -1 b 1} m2 {a 1 b 1} m3 {a -1 b 1} m12 {a -1 b 1}}
 foreach {key group} {m1 fcg m2 fcg m3 fcg m12 postamp} {
     lassign [fingering $group $key] width($key) len($key) nf
@@ -286,8 +286,8 @@ foreach s {-1 1} {
 # signal units of the block, the replica's beside it
 set r1x [expr {([lindex $piece(fcg.r1) 0] + 0.18) / 2.0}]
 set unitx [expr {1.5 * $upitch(m1)}]
-array set tx [list -1,out -$r1x 1,rep 1.6 -1,inv $unitx 1,inv 1.0 \
-    -1,g1 -$unitx 1,g1 [expr {-$rowmax - 0.6}] -1,x -$unitx 1,x [expr {$rowmax + 0.6}]]
+array set tx [list -1,out -$r1x 1,rep [expr {$unitx + 0.65}] -1,inv 0 1,inv -1.0 \
+    -1,g1 -$unitx 1,g1 [expr {-$rowmax - 0.6}] -1,x $unitx 1,x [expr {$rowmax + 0.6}]]
 foreach key {-1,out 1,rep -1,inv 1,inv -1,g1 1,g1 -1,x 1,x} {set ty($key) {}}
 
 proc extend {s net y} {
@@ -373,13 +373,13 @@ set tx(-1,outn) [tcl::mathfunc::min {*}$ax]
 set tx(1,outp) [tcl::mathfunc::max {*}$bx]
 set ty(-1,outn) {}
 set ty(1,outp) {}
-strap m12 $yp $xs a -1 {out -1} {sp -1.5} {outn 1.5}
-strap m12 $yp $xs b 1 {ref 1} {sn -0.5} {outp 0.5}
+strap m12 $yp $xs a -1 {out -1} {sp -1.35} {outn 1.35}
+strap m12 $yp $xs b 1 {ref 1} {sn -0.45} {outp 0.45}
 
 # M1: gate g1, drain fcg_out or fcg_rep, source in or ref_in
 set xs [matched m1 $y1]
 strap m1 $y1 $xs a -1 {g1 -1} {inv -1.1} {out 1.1}
-strap m1 $y1 $xs b 1 {g1 1} {inv -0.37} {rep 0.37}
+strap m1 $y1 $xs b 1 {g1 1} {inv -0.6} {rep -0.1}
 
 # M3: gate x, drain g1, source vss
 set xs [matched m3 $y3]
@@ -464,7 +464,7 @@ via 3 $xv $top
 
 lassign [fingering fcg m6] wf6 l6 nf6
 set y6 0.6
-set c6 [fet pmos $wf6 $l6 $nf6 1 0 50]
+set c6 [fet pmos $wf6 $l6 $nf6 1 0 30]
 lassign [halfsize $c6] h6 v6
 set ysw [expr {$yvdd + $v6 - 0.46}]
 foreach {s net} {-1 out 1 rep} {
@@ -553,7 +553,7 @@ lassign [fingering fcg m5] wf5 l5 nf5
 lassign [fingering fcg m7] wf7 l7 nf7
 lassign [fingering fcg m8] wf8 l8 nf8
 lassign [fingering fcg m9] wf9 l9 nf9
-set c5 [fet nmos $wf5 $l5 $nf5 1 0.6]
+set c5 [fet nmos $wf5 $l5 $nf5 1 0 40]
 set c7 [fet nmos $wf7 $l7 $nf7 1 0.6]
 set c8 [fet pmos $wf8 $l8 $nf8 1 0.36]
 set c9 [fet nmos $wf9 $l9 $nf9 1 0.36]
@@ -573,7 +573,7 @@ foreach {s gate} {-1 ctrl 1 sink_ref} {
     place $c7 $x7 $ys
     place $c5 $x5 $ys
     fingers $x7 $ys $nf7 $l7 0 -0.45
-    fingers $x5 $ys $nf5 $l5 0 0.45
+    fingers $x5 $ys $nf5 $l5 0 0.45 1
     bus $s in [expr {$ys + 0.45}] [lindex $cols5 1] [lindex $cols5 end-1]
     set rings {}
     foreach x [list $x7 $x5] h [list $h7 $h5] {lappend rings [expr {$x - $h + 0.46}] [expr {$x + $h - 0.46}]}
