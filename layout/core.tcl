@@ -1,8 +1,9 @@
 # device sizes
 # fets: total width, length, fingers; rsil: width, length, pieces; cap_cmim: width, length.
-# m2, m12 and m34 have 4, 4 and 2 x 18 fingers where the schematics have 10, 10 and 36:
-# m2 and m12 so that their rows and the straps of x and the outputs stay short, m34 so that
-# each tail is two stacked 4 um devices of the reference's finger width. lvs compares the total width only.
+# m2, m8, m12 and m34 have 4, 2, 4 and 2 x 18 fingers where the schematics have 10, 1, 10 and 36:
+# m2 and m12 so that their rows and the straps of x and the outputs stay short, m8 so that its
+# fingers are as wide as m9's, m34 so that each tail is two stacked devices with the reference's
+# 4 um fingers. lvs compares the total width only.
 set fcg {
     m1 {20 0.13 4}
     m2 {40 0.13 4}
@@ -158,7 +159,7 @@ proc columns {x nf l} {
     return $found
 }
 
-# Via2 from each contact column to the strap of its net, even or odd
+# a via from each contact column to the strap of its net, even or odd
 proc fingers {x y nf l even odd {from 2}} {
     set i 0
     foreach column [columns $x $nf $l] {
@@ -309,7 +310,7 @@ proc bus {s net y args} {
     tap $s $net $y
 }
 
-# matched rows: a the signal path to the left, b the replica to the right, d dummies
+# matched rows: a the signal path (side -1), b the replica (side 1), d dummies
 proc matched {key y} {
     global unit upitch order rowhalf width len
     set n [string length $order($key)]
