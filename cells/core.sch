@@ -22,9 +22,25 @@ C {lab_pin.sym} -100 330 0 0 {name=l12 lab=low_range}
 C {lab_pin.sym} 0 210 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 0 390 0 0 {name=l14 lab=vss}
 T {replica fcg, fixed standing sink} -80 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 300 300 0 0 {name=Rf w=0.5e-6 l=178e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 270 0 0 {name=l15 lab=fcg_rep}
-C {lab_pin.sym} 300 330 0 0 {name=l16 lab=fcg_ref}
+C {sg13g2_pr/rsil.sym} 300 300 0 0 {name=Rf_1 w=0.5e-6 l=29.6667u model=rsil body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 270 0 0 {name=l26 lab=fcg_rep}
+C {lab_pin.sym} 300 330 0 0 {name=l27 lab=rf_1}
+C {sg13g2_pr/rsil.sym} 380 300 0 0 {name=Rf_2 w=0.5e-6 l=29.6667u model=rsil body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 380 270 0 0 {name=l28 lab=rf_1}
+C {lab_pin.sym} 380 330 0 0 {name=l29 lab=rf_2}
+C {sg13g2_pr/rsil.sym} 460 300 0 0 {name=Rf_3 w=0.5e-6 l=29.6667u model=rsil body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 460 270 0 0 {name=l30 lab=rf_2}
+C {lab_pin.sym} 460 330 0 0 {name=l31 lab=rf_3}
+C {sg13g2_pr/rsil.sym} 540 300 0 0 {name=Rf_4 w=0.5e-6 l=29.6667u model=rsil body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 540 270 0 0 {name=l32 lab=rf_3}
+C {lab_pin.sym} 540 330 0 0 {name=l33 lab=rf_4}
+C {sg13g2_pr/rsil.sym} 620 300 0 0 {name=Rf_5 w=0.5e-6 l=29.6667u model=rsil body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 270 0 0 {name=l34 lab=rf_4}
+C {lab_pin.sym} 620 330 0 0 {name=l35 lab=rf_5}
+C {sg13g2_pr/rsil.sym} 700 300 0 0 {name=Rf_6 w=0.5e-6 l=29.6667u model=rsil body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 270 0 0 {name=l36 lab=rf_5}
+C {lab_pin.sym} 700 330 0 0 {name=l37 lab=fcg_ref}
+T {six pieces as drawn} 780 290 0 0 0.2 0.2 {}
 T {2.5 k, replica low-pass near 30 MHz} 220 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 300 0 0 {name=Cf model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l17 lab=fcg_ref}
@@ -38,7 +54,7 @@ C {lab_pin.sym} 800 0 0 1 {name=l22 lab=outn}
 C {lab_pin.sym} 600 20 0 0 {name=l23 lab=nb_pa}
 C {lab_pin.sym} 700 -80 0 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 700 80 0 0 {name=l25 lab=vss}
-T {post-amplifier, gain 2.2} 620 130 0 0 0.2 0.2 {}
+T {post-amplifier} 620 130 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -200 0 0 {name=p34 lab=in}
 C {ipin.sym} -400 -160 0 0 {name=p35 lab=ref_in}
 C {ipin.sym} -400 -120 0 0 {name=p36 lab=ctrl}

@@ -4,21 +4,29 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/rsil.sym} 0 -300 0 0 {name=R1 w=1u l=42u model=rsil body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=outn}
+C {sg13g2_pr/rsil.sym} 0 -300 0 0 {name=R1_1 w=1u l=21u model=rsil body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -330 0 0 {name=l34 lab=vdd}
+C {lab_pin.sym} 0 -270 0 0 {name=l35 lab=r1_1}
+C {sg13g2_pr/rsil.sym} 80 -300 0 0 {name=R1_2 w=1u l=21u model=rsil body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 80 -330 0 0 {name=l36 lab=r1_1}
+C {lab_pin.sym} 80 -270 0 0 {name=l37 lab=outn}
+T {two pieces as drawn} 160 -310 0 0 0.2 0.2 {}
 T {300 ohm load, pole at buffer input} 40 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 400 -300 0 0 {name=R2 w=1u l=42u model=rsil body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -330 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 400 -270 0 0 {name=l4 lab=outp}
+C {sg13g2_pr/rsil.sym} 400 -300 0 0 {name=R2_1 w=1u l=21u model=rsil body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -330 0 0 {name=l38 lab=vdd}
+C {lab_pin.sym} 400 -270 0 0 {name=l39 lab=r2_1}
+C {sg13g2_pr/rsil.sym} 480 -300 0 0 {name=R2_2 w=1u l=21u model=rsil body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 480 -330 0 0 {name=l40 lab=r2_1}
+C {lab_pin.sym} 480 -270 0 0 {name=l41 lab=outp}
+T {two pieces as drawn} 560 -310 0 0 0.2 0.2 {}
 T {300 ohm load, pole at buffer input} 440 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=sp}
 C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=vss}
 T {small pair, fcg_out is the dominant pole} 40 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=M2 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=M2 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 380 -100 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 420 -70 0 0 {name=l11 lab=sn}

@@ -1,9 +1,7 @@
 # device sizes
 # fets: total width, length, fingers; rsil: width, length, pieces; cap_cmim: width, length.
-# m2, m8, m12 and m34 have 4, 2, 4 and 2 x 18 fingers where the schematics have 10, 1, 10 and 36:
-# m2 and m12 so that their rows and the straps of x and the outputs stay short, m8 so that its
-# fingers are as wide as m9's, m34 so that each tail is two stacked devices with the reference's
-# 4 um fingers. lvs compares the total width only.
+# each tail is drawn as two stacked devices of 20 fingers, with the reference's 4 um fingers.
+# lvs compares the total width only.
 set fcg {
     m1 {20 0.13 4}
     m2 {40 0.13 4}
@@ -21,7 +19,7 @@ set fcg {
 }
 set postamp {
     m12 {20 0.13 4}
-    m34 {72 0.5 18}
+    m34 {80 0.3 20}
     r12 {1 42 2}
     r3 {1 32.36 1}
     c1 {9.5 9.5}
