@@ -10,8 +10,8 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=out}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=g1}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=in}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/rsil.sym} 200 0 0 0 {name=R1 w=0.5e-6 l=30e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}
-T {421 ohm, narrow for less cap on out} 240 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 200 0 0 0 {name=R1 w=0.5e-6 l=26e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}
+T {368 ohm, narrow for less cap on out} 240 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 200 30 0 0 {name=l6 lab=out}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M6 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
