@@ -1,6 +1,6 @@
 # arcrx
 
-arcrx is one lane of a 10 Gb/s optical receiver front end for chip-to-chip optical I/O, in the IHP SG13G2 process. It turns the current of a 150 fF photodiode into a differential CML signal with no inductor, from sg13_lv MOS devices, rsil resistors and cap_cmim capacitors only. The input stage is a feed-forward common-gate (FCG) stage, in which a two-device booster (M2, M3) drives the gate of the common-gate device M1, so the input impedance stays low at little headroom cost. An identical replica FCG on a dummy photodiode, low-passed, gives the reference, so the channel is pseudo-differential from its first node. A resistively loaded post-amplifier and a CML buffer follow. A gm-C integrator senses the outputs and sinks the average photocurrent at the input, which holds the operating point and the output offset from 0 to 500 µA of DC photocurrent. The pin low_range lowers the FCG load for strong lanes.
+arcrx is one lane of a 10 Gb/s optical receiver front end for chip-to-chip optical I/O, in the IHP SG13G2 process. It turns the current of a 150 fF photodiode into a differential CML signal with no inductor, from sg13_lv MOS devices, rsil resistors and cap_cmim capacitors only. The input stage is a feed-forward common-gate (FCG) stage, in which a two-device booster (M2, M3) drives the gate of the common-gate device M1, so the input impedance stays low at little headroom cost. An identical replica FCG on a dummy photodiode, low-passed, gives the reference, so the channel is pseudo-differential from its first node. A resistively loaded post-amplifier with an RC-degenerated equalizing zero and a CML buffer follow. The post-amplifier tails run on a constant-gm current, and the buffer tail on a Vgs-over-rsil current that holds the buffer's load drop, and so the output common mode, nearly flat over corners. A gm-C integrator senses the outputs and sinks the average photocurrent at the input, which holds the operating point and the output offset from 0 to 500 µA of DC photocurrent. The pin low_range lowers the FCG load for strong lanes.
 
 ```
  photodiode                                                                     next-stage CML pair
@@ -9,7 +9,7 @@ arcrx is one lane of a 10 Gb/s optical receiver front end for chip-to-chip optic
  dummy photodiode: 150 fF cap_cmim -- 50 ohm rsil -- ref_in --[fcg, replica]-- RC low-pass -- fcg_ref --+       |
                                                                                                               |
               ctrl (gate of the signal fcg's DC sink M5) <--------------[dcloop] <-- rsil isolation, RC ------+
- iref -->[bias: mirrors, vb replica, constant-gm]--> vb, sink_ref, nb_ota, nb_pa, nb_buf
+ iref -->[bias: mirrors, vb replica, constant-gm, Vgs/R]--> vb, sink_ref, nb_ota, nb_pa, nb_buf
 ```
 
 | pin | direction | function |
@@ -22,44 +22,53 @@ arcrx is one lane of a 10 Gb/s optical receiver front end for chip-to-chip optic
 
 ## Results
 
-The figures below come from the schematic with wire-load estimates, one run of `signoff sim signoff/arcrx.toml BENCH --corner CORNER` for each bench at each of the corners tt, ss_hot, ss_cold and ff_cold, on the design as committed here. Each gives the worst value over the corners that its row covers, and the corner where it falls. The offset row is the worst of 30 mismatch samples at each corner. CI recomputes every figure with `signoff run`.
+Every figure below comes from the whole channel with the core (both input stages, the replica low-pass and the post-amplifier) drawn, extracted by the sign-off and simulated in place of its schematic, while the buffer, the DC loop and the bias stay schematic with wire-load estimates. Each is the worst over the corners that its row covers, from one run of `signoff sim signoff/arcrx.toml BENCH --corner CORNER` for each bench at each of tt, ss_hot, ss_cold and ff_cold on the design as committed here. The offset row is the worst of 30 mismatch samples at each corner. CI recomputes every figure with `signoff run`.
 
-| row | requirement | limit | worst (schematic) | corner | status |
-|---|---|---|---|---|---|
-| zt_high | high range, midband transimpedance | ≥ 54 dBΩ | 51.9 dBΩ | ss_cold | missed at ss_cold and ff_cold (54.1 at tt) |
-| bw_high | high range, −3 dB bandwidth with the 150 fF photodiode | ≥ 5.0 GHz | 3.90 GHz | ss_hot | missed at ss_hot and ss_cold (5.12 at tt) |
-| noise_high | high range, input noise averaged 100 MHz to 5 GHz, from .noise | ≤ 35 pA/√Hz | 27.9 pA/√Hz | ss_hot | met |
-| p1db_low | low range, 1 dB compression input, peak-to-peak | ≥ 1.0 mA | 1.59 mA | ss_hot | met |
-| offset | high range, output offset over 0 to 500 µA, worst of 30 samples | ≤ 10 mV | 2.49 mV | ss_hot | met |
-| eye_high | high range, PRBS7 at 50 µA pp, vertical eye | ≥ 50 % | 76.5 % | ss_hot | met |
-| power | supply power in either range | ≤ 24 mW | 11.6 mW | tt only | met |
-| vcm_out | output common mode below vdd | ≤ 0.3 V | 0.271 V | ff_cold | met |
-| function_tt | PRBS7 bit errors in both ranges | 0 | 0 | tt only | met |
-| function | PRBS7 bit errors in both ranges | 0 | 0 | every corner | met |
-| peaking | peaking of the signal and replica paths in both ranges | ≤ 3 dB | 0.41 dB | tt | met |
-| loop_pm | DC loop phase margin, both ranges at 0 and 500 µA | ≥ 60° | 82.9° | ff_cold | met |
-| startup | settling after a 1 µs supply ramp at 250 µA | ≤ 100 µs | 25.9 µs | ss_hot | met |
-| model_bw | model bandwidth against the transistors | ≤ 10 % | | | not built (no model yet) |
-| dr | input dynamic range, model (stretch) | ≥ 28 dB | | | not built (no model yet) |
+| row | requirement | limit | worst | corner | source | status |
+|---|---|---|---|---|---|---|
+| zt_high | high range, midband transimpedance | ≥ 54 dBΩ | 54.33 dBΩ | ff_cold | extracted core | met |
+| bw_high | high range, −3 dB bandwidth with the 150 fF photodiode | ≥ 5.0 GHz | 5.007 GHz | ss_hot | extracted core | met |
+| noise_high | high range, input noise averaged 100 MHz to 5 GHz, from .noise | ≤ 35 pA/√Hz | 26.7 pA/√Hz | ss_hot | extracted core | met |
+| p1db_low | low range, 1 dB compression input, peak-to-peak | ≥ 1.0 mA | 1.40 mA | ss_hot | extracted core | met |
+| offset | high range, output offset over 0 to 500 µA, worst of 30 samples | ≤ 10 mV | 2.77 mV | ss_hot | extracted core | met |
+| eye_high | high range, PRBS7 at 50 µA pp, vertical eye | ≥ 50 % | 73.8 % | ss_hot | extracted core | met |
+| power | supply power in either range | ≤ 24 mW | 12.1 mW | tt only | extracted core | met |
+| vcm_out | output common mode below vdd | ≤ 0.3 V | 0.237 V | ff_cold | extracted core | met |
+| function_tt | PRBS7 bit errors in both ranges | 0 | 0 | tt only | extracted core | met |
+| function | PRBS7 bit errors in both ranges | 0 | 0 | every corner | extracted core | met |
+| peaking | peaking of the signal and replica paths in both ranges | ≤ 3 dB | 1.94 dB | tt | extracted core | met |
+| loop_pm | DC loop phase margin, both ranges at 0 and 500 µA | ≥ 60° | 81.2° | ff_cold | extracted core | met |
+| startup | settling after a 1 µs supply ramp at 250 µA | ≤ 100 µs | 24.0 µs | ss_hot | extracted core | met |
+| core_bw_high | the core alone, photocurrent to the post-amplifier outputs (`signoff/core.toml`, bench core_ac) | ≥ 5.0 GHz | 5.30 GHz | ss_hot | extracted core | met |
+| model_bw | model bandwidth against the transistors | ≤ 10 % | | | | not built (no model yet) |
+| dr | input dynamic range, model (stretch) | ≥ 28 dB | | | | not built (no model yet) |
 
-zt_high, bw_high and noise_high are to be judged on the extracted core. The core is not drawn yet, so these figures come from the schematic with wire-load estimates, and the rows stay in `signoff/pending` until the extracted core holds them. At tt the transimpedance splits as 363 Ω for the input stage (M1 takes 0.86 of the input current), 1.04 for the post-amplifier and 1.35 for the buffer, and the low range sits 10.5 dB below the high range.
+zt_high and bw_high meet the specification's limits with almost no margin (0.33 dB at ff_cold and 0.14 % at ss_hot), and the schematic targets of 54.5 dBΩ and 5.5 GHz, meant to leave room for extraction, were not reached. Four attempts on these two rows are recorded in `doc/failures.rst`. At tt the transimpedance splits as 331 Ω for the input stage, whose M1 takes 0.90 of the input current (`make report`, schematic), 1.12 for the post-amplifier and 1.73 for the buffer (ac bench, extracted core). The low range sits 7.5 dB below the high range at tt.
+
+The core layout (`layout/core.tcl`, picture in `doc/core_layout.png`) passes the kit's DRC with no error and matches its schematic in LVS, from `signoff run signoff/core.toml`. It covers 7670.8 µm² (core.area_um2 from that run), about 53 µm by 143 µm, most of it the 2 pF replica low-pass capacitor, the long rsil resistors and the post-amplifier tails. Extraction lowers the core's own bandwidth (core_ac) from 5.85 GHz on its schematic to 5.30 GHz at ss_hot (`signoff sim signoff/core.toml core_ac --corner ss_hot`, with and without `--schematic`).
+
+`make report` prints device currents and saturation margins from the schematic, because the extracted core has no device names. Over its 30 samples a corner, the post-amplifier and buffer tails dip up to 37 mV and 15 mV into triode at the slow corners, while the offset row holds in every sample. The OTA's folding sources keep at least 67 mV.
 
 ## Use
 
 ```
 make          # netlists from the schematics, then every bench at tt with its figures
+make layout   # the core's GDS from layout/core.tcl
+make report   # device currents and saturation margins, from the schematic, 30 samples at each corner
+make plot     # doc/core_layout.png from the GDS
 make check    # the Python tests, signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-The project needs ngspice, xschem, the SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges every row of `signoff/arcrx.limits.toml` over the corners and the mismatch run, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows and parts that are not met or not built yet, with their best figures. `.ci/run` installs what the checks use and runs `make check`.
+The project needs ngspice, xschem, Magic, KLayout's Python module (for the plot), the SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges every row of `signoff/arcrx.limits.toml` over the corners and the mismatch run, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows and parts that are not met or not built yet, with their best figures. `.ci/run` installs what the checks use and runs `make check`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells | xschem schematics and symbols: the leaf cells fcg, postamp, buffer, dcloop and bias, and the levels core and arcrx |
-| benches | ngspice testbenches, one per bench of the sign-off, and the parts that they share |
+| benches | ngspice testbenches, one per bench of the sign-off, the parts that they share, and the schematic device report (`report.sp`, `report.toml`) |
 | arcrx | measurement code (`measure.py`), the figures of each bench (`post.py`) and the PRBS source writer (`patterns.py`) |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| layout | the Magic script that draws the core, and the script that draws its picture |
+| signoff | the sign-off configurations of the channel (`arcrx.toml`) and of the drawn core (`core.toml`), the locked limits and the pending list |
 | tests | tests of the measurement code, their inputs in `tests/cases`, and the planted faults in `tests/faults` |
 | doc | the design review (`design_review.rst`) and the design failures met on the way (`failures.rst`) |
