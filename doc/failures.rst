@@ -246,3 +246,54 @@ The post-amplifier and buffer were reworked so that their gain holds over corner
      - dropped, a worse trade than a smaller R1
 
 The kept buffer holds its load drop between 0.25 V and 0.27 V at every corner, against 0.155 V to 0.271 V on the constant-gm current, so its drop can sit at the vcm_out limit everywhere and its gain rose from 1.35 to 1.86 at tt. The gain after the input stage is then flat within −7.5 % and +1 % of tt. It does not rise as 1/R, for three measured reasons: the constant-gm current is 0.74 of tt at ss_cold and 1.48 at ff_cold rather than 1/(βR²), the degeneration cuts the post-amplifier's sensitivity to its current to about 0.6, and vcm_out caps the buffer's drop at both cold corners. Pairs in weak inversion at 0.5 mA would need about 1 mm of width. A mirror output drawn as one 22.5 µm finger gave 3.1 times its reference in weak inversion instead of 4.5, so every mirror output is made of whole unit fingers.
+
+Transimpedance and bandwidth over corners
+-----------------------------------------
+
+zt_high and bw_high are judged on the channel with the extracted core. The schematic targets of 54.5 dBΩ and 5.5 GHz at every corner, meant to leave room for extraction, were never reached together. The attempts are listed with the worst zt_high and the worst bw_high over tt, ss_hot, ss_cold and ff_cold from the ``ac`` bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Netlist
+     - Worst zt / bw
+     - Why it fell short or was kept
+   * - first channel
+     - schematic
+     - 51.9 dBΩ (ss_cold) / 3.90 GHz (ss_hot)
+     - gain after the input stage fell at ss_cold, R1·C(fcg_out) limited ss_hot
+   * - first channel, core drawn in its second layout
+     - extracted
+     - 52.4 (ss_cold) / 3.19 (ss_hot)
+     - wiring on fcg_out and x, and resistor segments simulated 3 to 6 % high
+   * - 1: input stage and gain stages reworked (sections above), R1 at 30 µm
+     - schematic
+     - 55.5 (ff_cold) / 5.06 (ss_hot)
+     - the input stage's own pole (5.4 GHz at ss_hot) holds bw_high, and the gain after it is flat rather than rising as rsil falls
+   * - 1 with the buffer tail cut for the common mode at ss, 0 C, 1.32 V (R24 of the design review)
+     - schematic
+     - 54.9 / 5.08
+     - kept, 0.6 dB of zt_high traded for vcm_out across the supply range
+   * - 2: core redrawn at the new sizes, resistors in the schematics as drawn pieces
+     - extracted
+     - 55.5 (ff_cold) / 4.79 (ss_hot)
+     - extraction costs about 0.3 GHz at ss_hot, so bw_high misses by 4 %
+   * - 3: R1 at 27 µm
+     - extracted
+     - 54.6 / 4.95
+     - bw_high misses
+   * - 3: R1 at 27 µm, post-amplifier R3 at 34.36 µm
+     - extracted
+     - 54.4 / 4.995
+     - bw_high misses
+   * - 3: R1 at 28 µm, post-amplifier R3 at 36.36 µm
+     - extracted
+     - 54.5 / 4.98
+     - bw_high misses
+   * - 3: R1 at 26 µm
+     - extracted
+     - 54.33 (ff_cold) / 5.007 (ss_hot)
+     - kept, both rows met with 0.33 dB and 0.14 % to spare
+
+One decibel of zt_high bought through R1 about 0.4 to 0.6 dB of bw_high, and through the post-amplifier's degeneration about the same, so no split of R1 and degeneration leaves more margin on both rows at once. A capacitance-only extraction does not see via and contact resistance, see below.
