@@ -76,7 +76,7 @@ The first channel was reviewed after it ran at every corner, by reading its netl
      - Every corner, high range. The post-amplifier and buffer gave 0.94 to 1.12 and 1.16 to 1.43 against 2.2 and 1.4, so R1 was raised to 421 Ω and fcg_out became the dominant pole. zt_high missed at ss_cold and ff_cold, bw_high at ss_hot and ss_cold.
      - blocker
      - Input stage re-proportioned for its transimpedance-bandwidth product, a smaller post-amplifier pair with more tail current, the buffer on a current that holds its load drop over corners. Schematic targets of 54.5 dBΩ and 5.5 GHz at every corner.
-     - ``ac`` at every corner on the extracted core. Not met: both rows stand in ``signoff/pending`` with their best figures.
+     - ``ac`` at every corner on the extracted core. Both rows are met (54.33 dBΩ at ff_cold, 5.007 GHz at ss_hot) with almost no margin, and the schematic targets were not reached.
    * - R11
      - ss_hot. The off range switch (16 µm PMOS behind R1B) loaded fcg_out.
      - serious
@@ -85,7 +85,7 @@ The first channel was reviewed after it ran at every corner, by reading its netl
    * - R12
      - ss_cold. The post-amplifier and buffer together gave 1.09 against 1.40 at tt.
      - serious
-     - Buffer tail from a Vgs-over-rsil current, post-amplifier pair in stronger inversion on the constant-gm current.
+     - Buffer tail from an open-loop Vgs-over-rsil current, post-amplifier pair smaller with more tail current. The gain after the input stage is then flat within −7.5 % and +1 % of tt on the schematic. It does not rise as 1/R, for the reasons in the failures notes.
      - ``ac`` prints ``gain_postamp`` and ``gain_buffer`` at every corner.
    * - R13
      - ff_cold. The output common mode sat 0.271 V below vdd against 0.3 V.
@@ -105,7 +105,7 @@ The first channel was reviewed after it ran at every corner, by reading its netl
    * - R16
      - Extraction. Wiring on in and fcg_out lowers the bandwidth that the schematic showed.
      - serious
-     - The first extraction cost a third of ``core_ac``'s bandwidth. Resistors drawn in fewer pieces and carried in the schematics as drawn, fcg_out on its own spine, narrower matched rows.
+     - The first extraction cost a third of ``core_ac``'s bandwidth. Resistors drawn in fewer pieces and carried in the schematics as drawn, fcg_out on its own spine, the booster rows beside M1, narrower matched rows. ``core_ac`` at ss_hot now gives 5.85 GHz on the schematic and 5.30 GHz extracted.
      - ``core_ac`` in ``signoff/core.toml`` and ``ac`` in ``signoff/arcrx.toml``, both on the extracted core.
    * - R17
      - The layout fault was an asymmetric wire, which LVS cannot see.
