@@ -377,8 +377,12 @@ strap m12 $yp $xs b 1 {ref 1} {sn -0.45} {outp 0.45}
 
 # M1: gate g1, drain fcg_out or fcg_rep, source in or ref_in
 set xs [matched m1 $y1]
-strap m1 $y1 $xs a -1 {g1 -1} {inv -1.1} {out 1.1}
-strap m1 $y1 $xs b 1 {g1 1} {inv -0.6} {rep -0.1}
+lassign [strap m1 $y1 $xs a -1 {g1 -1} {inv -1.1} {out 1.1}] first last
+lassign [strap m1 $y1 $xs b 1 {g1 1} {inv -0.6} {rep -0.1}] b1 b2
+
+# M1's sources straight out to the in trunks, which take their ports at this end
+bus -1 in [expr {$y1 - 1.1}] $first
+bus 1 in [expr {$y1 - 0.6}] $b2
 
 # M3: gate x, drain g1, source vss
 set xs [matched m3 $y3]
