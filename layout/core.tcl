@@ -157,12 +157,30 @@ proc columns {x nf l} {
     return $found
 }
 
+# a finger up to its Metal3 strap through two stacked pairs of cuts, the second pair
+# further along the finger away from the row's middle (dir 1 up, -1 down)
+proc stack {x y dir} {
+    set low [expr {min($y, $y + $dir * 0.41)}]
+    set high [expr {max($y, $y + $dir * 0.41)}]
+    rect m1 [expr {$x - 0.155}] [expr {$low - 0.155}] [expr {$x + 0.155}] [expr {$high + 0.155}]
+    rect m2 [expr {$x - 0.1}] [expr {$low - 0.16}] [expr {$x + 0.1}] [expr {$high + 0.16}]
+    rect m3 [expr {$x - 0.1}] [expr {$low - 0.145}] [expr {$x + 0.1}] [expr {$high + 0.145}]
+    foreach cy [list $low $high] {
+        cut via1 $x $cy
+        cut via2 $x $cy
+    }
+}
+
 # a via from each contact column to the strap of its net, even or odd
-proc fingers {x y nf l even odd {from 2}} {
+proc fingers {x y nf l even odd {from 2} {double 0}} {
     set i 0
     foreach column [columns $x $nf $l] {
         set slot [expr {$i % 2 ? $odd : $even}]
-        if {$slot ne ""} {via $from $column [expr {$y + $slot}] 3}
+        if {$slot ne "" && $double} {
+            stack $column [expr {$y + $slot}] [expr {$slot < 0 ? -1 : 1}]
+        } elseif {$slot ne ""} {
+            via $from $column [expr {$y + $slot}] 3
+        }
         incr i
     }
 }
@@ -281,13 +299,13 @@ foreach s {-1 1} {
     }
 }
 
-# Metal4 inside: fcg_out and fcg_rep down from R1, the signal's g1, x and in over the outer
+# Metal4 inside: fcg_out and fcg_rep down from R1, the signal's g1 and x over the outer
 # signal units of the block, the replica's beside it
 set r1x [expr {([lindex $piece(fcg.r1) 0] + 0.18) / 2.0}]
 set unitx [expr {1.5 * $upitch(m1)}]
-array set tx [list -1,out -$r1x 1,rep [expr {$unitx + 0.65}] -1,inv 0 1,inv -1.0 \
+array set tx [list -1,out -$r1x 1,rep [expr {$unitx + 0.65}] \
     -1,g1 -$unitx 1,g1 [expr {-$rowmax - 0.6}] -1,x $unitx 1,x [expr {$rowmax + 0.6}]]
-foreach key {-1,out 1,rep -1,inv 1,inv -1,g1 1,g1 -1,x 1,x} {set ty($key) {}}
+foreach key {-1,out 1,rep -1,g1 1,g1 -1,x 1,x} {set ty($key) {}}
 
 proc extend {s net y} {
     global ty
@@ -298,6 +316,24 @@ proc tap {s net y} {
     via 3 $tx($s,$net) $y
     extend $s $net $y
 }
+# a Metal3 strap of width w onto its trunk through a column of Via3 cuts, moved up (1)
+# or down (-1) by half a pitch where a tap at y already has its cut
+proc wide {s net y w shift args} {
+    global tx
+    set xt $tx($s,$net)
+    set xs [list {*}$args $xt]
+    set yc [expr {$y + $shift * 0.205}]
+    hwire m3 $yc [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $w
+    set n [expr {int(($w + 0.21) / 0.41 + 1e-6)}]
+    set half [expr {($n - 1) * 0.205}]
+    rect m4 [expr {$xt - 0.1}] [expr {$yc - $half - 0.15}] [expr {$xt + 0.1}] [expr {$yc + $half + 0.15}]
+    for {set k 0} {$k < $n} {incr k} {
+        set yk [expr {$yc - $half + $k * 0.41}]
+        if {abs($yk - $y) > 0.01 || !$shift && $n % 2} {cut via3 $xt $yk}
+    }
+    extend $s $net $yc
+}
+
 # Metal3 from the points to the trunk, long enough for the minimum area
 proc bus {s net y args} {
     global tx
@@ -336,9 +372,10 @@ proc strap {key y xs letter s gate outer middle} {
     set p [expr {$len($key) + 0.38}]
     set yg [expr {[lindex $gate 1] * [gatey $width($key)]}]
     set units {}
+    set double [expr {abs([lindex $outer 1] - [lindex $middle 1]) >= 0.8 && [lindex $outer 1] != 0}]
     foreach {l x} $xs {
         if {$l ne $letter} continue
-        fingers $x $y 2 $len($key) [lindex $outer 1] [lindex $middle 1] 1
+        fingers $x $y 2 $len($key) [lindex $outer 1] [lindex $middle 1] 1 $double
         gatevia $x [expr {$y + $yg}] $len($key)
         lappend units $x
     }
@@ -374,27 +411,33 @@ set ty(-1,outn) {}
 set ty(1,outp) {}
 strap m12 $yp $xs a -1 {out -1} {sp -1.35} {outn 1.35}
 strap m12 $yp $xs b 1 {ref 1} {sn -0.45} {outp 0.45}
+wide -1 out [expr {$yp - [gatey $width(m12)]}] 0.7 -1 [expr {$tx(-1,out) - 0.3}] [expr {$tx(-1,out) + 0.3}]
+wide -1 outn [expr {$yp + 1.35}] 0.7 1 [expr {$tx(-1,outn) - 0.3}]
+wide 1 outp [expr {$yp + 0.45}] 0.7 1 [expr {$tx(1,outp) + 0.3}]
 
 # M1: gate g1, drain fcg_out or fcg_rep, source in or ref_in
 set xs [matched m1 $y1]
-lassign [strap m1 $y1 $xs a -1 {g1 -1} {inv -1.1} {out 1.1}] first last
-lassign [strap m1 $y1 $xs b 1 {g1 1} {inv -0.6} {rep -0.1}] b1 b2
-
-# M1's sources straight out to the in trunks, which take their ports at this end
-bus -1 in [expr {$y1 - 1.1}] $first
-bus 1 in [expr {$y1 - 0.6}] $b2
+# the sources go straight out to the in trunks, which take their ports at this end
+lassign [strap m1 $y1 $xs a -1 {g1 -1} {in -1.1} {out 1.1}] first last
+strap m1 $y1 $xs b 1 {g1 1} {in -0.6} {rep -0.1}
+wide -1 in [expr {$y1 - 1.1}] 1.12 0 [expr {$first - 0.4}]
+wide -1 out [expr {$y1 + 1.1}] 0.7 1 [expr {$tx(-1,out) - 0.3}] [expr {$tx(-1,out) + 0.3}]
 
 # M3: gate x, drain g1, source vss
 set xs [matched m3 $y3]
 strap m3 $y3 $xs a -1 {x -1} {- 0} {g1 0.8}
 strap m3 $y3 $xs b 1 {x 1} {- 0} {g1 -0.8}
 hwire m3 $y3 -$rowhalf(m3) $rowhalf(m3)
-foreach s {-1 1} {via 1 [expr {$s * $rowhalf(m3)}] $y3 3}
+foreach s {-1 1} {
+    via 1 [expr {$s * $rowhalf(m3)}] $y3 3
+    wide $s vss $y3 0.7 0 [expr {$s * $rowhalf(m3)}]
+}
 
 # M2: gate vb, drain x, source in or ref_in
 set xs [matched m2 $y2]
-lassign [strap m2 $y2 $xs a -1 {- 1} {inv -1.8} {x 1.8}] a1 a2
-lassign [strap m2 $y2 $xs b 1 {- 1} {inv 0.6} {x -0.6}] b1 b2
+lassign [strap m2 $y2 $xs a -1 {- 1} {in -1.8} {x 1.8}] a1 a2
+lassign [strap m2 $y2 $xs b 1 {- 1} {in 0.6} {x -0.6}] b1 b2
+wide -1 in [expr {$y2 - 1.8}] 0.7 -1 [expr {$a1 - 0.4}]
 hwire m3 [expr {$y2 + [gatey $width(m2)]}] [expr {min($a1, $b1)}] [expr {max($a2, $b2)}]
 label_at vb m3 0 [expr {$y2 + [gatey $width(m2)]}]
 
@@ -433,8 +476,6 @@ foreach s {-1 1} {
     ring [expr {min($s * $inner, $s * $outer)}] $low($s) [expr {max($s * $inner, $s * $outer)}] [expr {[tcl::mathfunc::max {*}$rows($s)] + 1.0}]
     set bottom [expr {min($bottom, $low($s))}]
 }
-set yin(-1) [expr {$bottom - 0.6}]
-set yin(1) [expr {$bottom - 1.2}]
 set yvss [expr {$bottom - 1.8}]
 foreach s {-1 1} {
     vwire m1 [expr {$s * $rowmax}] $yvss [expr {$yp + [gap m12]}] 0.16
@@ -442,8 +483,6 @@ foreach s {-1 1} {
     via 1 [expr {$s * $rowmax}] $yvss 3
     via 1 [expr {$s * $inner}] $yvss 3
     bus $s vss $yvss [expr {$s * $rowmax}]
-    tap $s inv $yin($s)
-    bus $s in $yin($s) $tx($s,inv)
 }
 set y [expr {$yvss - 0.6}]
 
@@ -462,8 +501,7 @@ set top [far fcg.r1 $head]
 set xv [expr {-$r1x - 1.05}]
 headvia -$r1x $top
 headvia $r1x $top
-hwire m3 $top $xv $r1x
-via 3 $xv $top
+hwire m3 $top [expr {$xv - 0.26}] $r1x
 
 lassign [fingering fcg m6] wf6 l6 nf6
 set y6 0.6
@@ -478,7 +516,7 @@ foreach {s net} {-1 out 1 rep} {
         set side [expr {$col < $x6 ? $x6 - $h6 + 0.46 : $x6 + $h6 - 0.46}]
         rect m1 $col [expr {$ysw - $wf6 / 2.0 + 0.25}] $side [expr {$ysw + $wf6 / 2.0 - 0.25}]
     }
-    fingers $x6 $ysw $nf6 $l6 $y6 -$y6 1
+    fingers $x6 $ysw $nf6 $l6 $y6 -$y6 1 1
     hwire m3 [expr {$ysw + $y6}] [lindex $cols6 0] [expr {$s < 0 ? $xv : [lindex $cols6 end]}]
     bus $s $net [expr {$ysw - $y6}] [lindex $cols6 1]
     foreach dx [list [expr {0.46 - $h6}] [expr {$h6 - 0.46}]] {via 1 [expr {$x6 + $dx}] $yvdd 3}
@@ -493,8 +531,12 @@ foreach {s net} {-1 out 1 rep} {
     via 3 $xj [expr {$head - 3.0}]
     bus $s lrb [expr {$head - 3.0}] $xj
 }
+# vdd to R1 on a wide Metal4 strap of its own, straight from the vdd strap
 via 3 $xv [expr {$ysw + $y6}]
-vwire m4 $xv [expr {$ysw + $y6}] $top
+vwire m4 $xv $yvdd $top 0.7
+foreach yv [list $yvdd $top] {
+    foreach dx {-0.205 0.205} {cut via3 [expr {$xv + $dx}] $yv}
+}
 
 set xl [expr {2.2 + 2 * $h6 + 1.2 + [span postamp.r12] / 2.0}]
 foreach {s net} {-1 outn 1 outp} {
