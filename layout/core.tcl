@@ -262,7 +262,7 @@ load core
 
 # matched rows of two-finger units
 # each path's units carry gate contacts on its strap's side only
-array set contacts {m1 50 m2 40 m3 40 m12 60}
+array set contacts {m1 45 m2 40 m3 30 m12 60}
 array set sides {m1 {a -1 b 1} m2 {a 1 b 1} m3 {a -1 b 1} m12 {a -1 b 1}}
 foreach {key group} {m1 fcg m2 fcg m3 fcg m12 postamp} {
     lassign [fingering $group $key] width($key) len($key) nf
@@ -372,7 +372,9 @@ proc strap {key y xs letter s gate outer middle} {
     set p [expr {$len($key) + 0.38}]
     set yg [expr {[lindex $gate 1] * [gatey $width($key)]}]
     set units {}
-    set double [expr {abs([lindex $outer 1] - [lindex $middle 1]) >= 0.8 && [lindex $outer 1] != 0}]
+    # stacked pairs on M1's signal units only; elsewhere they cost more bandwidth
+    # in capacitance than they give back in resistance
+    set double [expr {$key eq "m1" && abs([lindex $outer 1] - [lindex $middle 1]) >= 0.8}]
     foreach {l x} $xs {
         if {$l ne $letter} continue
         fingers $x $y 2 $len($key) [lindex $outer 1] [lindex $middle 1] 1 $double
@@ -505,7 +507,7 @@ hwire m3 $top [expr {$xv - 0.26}] $r1x
 
 lassign [fingering fcg m6] wf6 l6 nf6
 set y6 0.6
-set c6 [fet pmos $wf6 $l6 $nf6 1 0 30]
+set c6 [fet pmos $wf6 $l6 $nf6 1 0 20]
 lassign [halfsize $c6] h6 v6
 set ysw [expr {$yvdd + $v6 - 0.46}]
 foreach {s net} {-1 out 1 rep} {
@@ -516,7 +518,7 @@ foreach {s net} {-1 out 1 rep} {
         set side [expr {$col < $x6 ? $x6 - $h6 + 0.46 : $x6 + $h6 - 0.46}]
         rect m1 $col [expr {$ysw - $wf6 / 2.0 + 0.25}] $side [expr {$ysw + $wf6 / 2.0 - 0.25}]
     }
-    fingers $x6 $ysw $nf6 $l6 $y6 -$y6 1 1
+    fingers $x6 $ysw $nf6 $l6 $y6 -$y6 1
     hwire m3 [expr {$ysw + $y6}] [lindex $cols6 0] [expr {$s < 0 ? $xv : [lindex $cols6 end]}]
     bus $s $net [expr {$ysw - $y6}] [lindex $cols6 1]
     foreach dx [list [expr {0.46 - $h6}] [expr {$h6 - 0.46}]] {via 1 [expr {$x6 + $dx}] $yvdd 3}
