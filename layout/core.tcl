@@ -255,7 +255,24 @@ proc far {key near {dir 1}} {
 # a head along Metal2 to the strap at y
 proc lead {x head y} {
     vwire m2 $x $head $y
-    via 2 $x $y
+    rect m2 [expr {$x - 0.35}] [expr {$y - 0.1}] [expr {$x + 0.35}] [expr {$y + 0.1}]
+    rect m3 [expr {$x - 0.35}] [expr {$y - 0.1}] [expr {$x + 0.35}] [expr {$y + 0.1}]
+    foreach dx {-0.205 0.205} {cut via2 [expr {$x + $dx}] $y}
+}
+
+# a second contact and Via1 (and Via2 if upper) beyond a narrow resistor head at y,
+# outward in dir, because the head's single contact is most of its end resistance
+proc headrow {x y dir {upper 0}} {
+    set yc [expr {$y + $dir * 0.41}]
+    rect poly [expr {$x - 0.25}] [expr {$y + $dir * 0.1}] [expr {$x + 0.25}] [expr {$yc + $dir * 0.15}]
+    rect pc [expr {$x - 0.08}] [expr {$yc - 0.08}] [expr {$x + 0.08}] [expr {$yc + 0.08}]
+    rect m1 [expr {$x - 0.23}] $y [expr {$x + 0.23}] [expr {$yc + $dir * 0.155}]
+    cut via1 $x $yc
+    rect m2 [expr {$x - 0.18}] $y [expr {$x + 0.18}] [expr {$yc + $dir * 0.16}]
+    if {$upper} {
+        cut via2 $x $yc
+        rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$yc + $dir * 0.15}]
+    }
 }
 
 load core
@@ -503,6 +520,7 @@ set top [far fcg.r1 $head]
 set xv [expr {-$r1x - 1.05}]
 headvia -$r1x $top
 headvia $r1x $top
+foreach x [list -$r1x $r1x] {headrow $x $top 1 1}
 hwire m3 $top [expr {$xv - 0.26}] $r1x
 
 lassign [fingering fcg m6] wf6 l6 nf6
