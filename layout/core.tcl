@@ -253,8 +253,12 @@ proc far {key near {dir 1}} {
 }
 
 # a head along Metal2 to the strap at y
-proc lead {x head y} {
+proc lead {x head y {cuts 2}} {
     vwire m2 $x $head $y
+    if {$cuts == 1} {
+        via 2 $x $y
+        return
+    }
     rect m2 [expr {$x - 0.35}] [expr {$y - 0.1}] [expr {$x + 0.35}] [expr {$y + 0.1}]
     rect m3 [expr {$x - 0.35}] [expr {$y - 0.1}] [expr {$x + 0.35}] [expr {$y + 0.1}]
     foreach dx {-0.205 0.205} {cut via2 [expr {$x + $dx}] $y}
@@ -479,7 +483,8 @@ foreach {s x near} [list -1 $col1 [expr {$y2 + 1.8}] 1 $col2 [expr {$y2 - 1.5}]]
     hwire m3 $near $tx($s,x) $first
     if {$s > 0} {tap 1 x $near}
     if {$s < 0} {
-        lead $last $near [expr {$near - 0.5}]
+        # one cut, as at the replica's head, to keep the two R2 alike
+        lead $last $near [expr {$near - 0.5}] 1
         bus 1 vdd [expr {$near - 0.5}] $last
     } else {
         headvia $last $near
