@@ -769,10 +769,16 @@ via 4 $xt [expr {$ytop + 1.1}]
 extend 1 ref [expr {$ytop + 1.1}]
 downlink 1 vdd $plate [expr {$yc - 2.0}]
 
-# trunks and ports
+# trunks and ports; the supply trunks are widened into the free tracks beside them
+array set widened {-1,vdd {-0.4 1.0} 1,vdd {0.4 1.0}}
 foreach key [array names ty] {
     if {[llength $ty($key)] > 1} {
-        vwire m4 $tx($key) [tcl::mathfunc::min {*}$ty($key)] [tcl::mathfunc::max {*}$ty($key)]
+        set ends [list [tcl::mathfunc::min {*}$ty($key)] [tcl::mathfunc::max {*}$ty($key)]]
+        vwire m4 $tx($key) {*}$ends
+        if {[info exists widened($key)]} {
+            lassign $widened($key) shift w
+            vwire m4 [expr {$tx($key) + $shift}] {*}$ends $w
+        }
     }
 }
 foreach {s net name} {-1 in in 1 in ref_in -1 outn outn 1 outp outp -1 vss vss -1 out fcg_out 1 rep fcg_rep 1 ref fcg_ref} {
