@@ -770,7 +770,7 @@ extend 1 ref [expr {$ytop + 1.1}]
 downlink 1 vdd $plate [expr {$yc - 2.0}]
 
 # trunks and ports; the supply trunks are widened into the free tracks beside them
-array set widened {-1,vdd {-0.4 1.0} 1,vdd {0.4 1.0}}
+array set widened {-1,vdd {-0.4 1.0} 1,vdd {0.4 1.0} -1,vss {0 0.4} 1,vss {0 0.4}}
 foreach key [array names ty] {
     if {[llength $ty($key)] > 1} {
         set ends [list [tcl::mathfunc::min {*}$ty($key)] [tcl::mathfunc::max {*}$ty($key)]]
