@@ -443,7 +443,7 @@ set xs [matched m1 $y1]
 # the sources go straight out to the in trunks, which take their ports at this end
 lassign [strap m1 $y1 $xs a -1 {g1 -1} {in -1.1} {out 1.1}] first last
 strap m1 $y1 $xs b 1 {g1 1} {in -0.6} {rep -0.1}
-wide -1 in [expr {$y1 - 1.1}] 1.12 0 [expr {$first - 0.4}]
+wide -1 in [expr {$y1 - 1.1}] 0.7 1 [expr {$first - 0.4}]
 wide -1 out [expr {$y1 + 1.1}] 0.7 1 [expr {$tx(-1,out) - 0.3}] [expr {$tx(-1,out) + 0.3}]
 
 # M3: gate x, drain g1, source vss
