@@ -393,8 +393,8 @@ proc strap {key y xs letter s gate outer middle} {
     set p [expr {$len($key) + 0.38}]
     set yg [expr {[lindex $gate 1] * [gatey $width($key)]}]
     set units {}
-    # stacked pairs on M1's signal units only; elsewhere they cost more bandwidth
-    # in capacitance than they give back in resistance
+    # stacked pairs on M1's signal units only, because on the other rows they cost
+    # more bandwidth in capacitance than they give back in resistance
     set double [expr {$key eq "m1" && abs([lindex $outer 1] - [lindex $middle 1]) >= 0.8}]
     foreach {l x} $xs {
         if {$l ne $letter} continue
@@ -769,7 +769,7 @@ via 4 $xt [expr {$ytop + 1.1}]
 extend 1 ref [expr {$ytop + 1.1}]
 downlink 1 vdd $plate [expr {$yc - 2.0}]
 
-# trunks and ports; the supply trunks are widened into the free tracks beside them
+# trunks and ports, the supply trunks widened into the free tracks beside them
 array set widened {-1,vdd {-0.4 1.0} 1,vdd {0.4 1.0} -1,vss {0 0.4} 1,vss {0 0.4}}
 foreach key [array names ty] {
     if {[llength $ty($key)] > 1} {
