@@ -297,3 +297,8 @@ zt_high and bw_high are judged on the channel with the extracted core. The schem
      - kept, both rows met with 0.33 dB and 0.14 % to spare
 
 One decibel of zt_high bought through R1 about 0.4 to 0.6 dB of bw_high, and through the post-amplifier's degeneration about the same, so no split of R1 and degeneration leaves more margin on both rows at once. A capacitance-only extraction does not see via and contact resistance, see below.
+
+Via and contact resistance of the drawn core
+--------------------------------------------
+
+The sign-off extracts the core's capacitance only. With resistance extracted too (``parasitics = "rc"`` in a scratch copy of ``signoff/core.toml``), ``core_ac`` at ss_hot fell from 5.30 GHz to 4.09 GHz, and from 7.74 GHz to 5.25 GHz at tt. The resistance is real. Each finger of the fast devices was reached through one contact (17 Ω a cut) and a single-cut via stack (9 Ω a cut), so M1's source saw 67 Ω to the in port and its drain 32 Ω to the fcg_out spine, and the rsil heads carried one contact each, where the rc netlist drops the model's own end resistance. The very large pieces (up to 7.7e14 Ω) on vss in that netlist lie in parallel with paths of a few ohms and do not change the result. M1's sources were taken straight to the in trunk, M1 given stacked via pairs, R1's vdd heads a second contact, every resistor lead two Via2 cuts, and the vdd and vss trunks were widened. The same run then gave 4.57 GHz at ss_hot, 6.15 GHz at tt and 7.38 GHz at ff_cold, while the capacitance-only figure held at 5.30 GHz. Stacked vias on M2, M3 and the post-amplifier pair cost more bandwidth in capacitance than they won in resistance, and with every wiring resistance of the fast nets set near zero the rc figure reached only about 5.3 GHz, so the rest sits in the resistor heads, the one-ended gate contacts and the contacts of each finger. The capacitance-only sign-off is therefore optimistic, and the gap stands in ``signoff/pending``.

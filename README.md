@@ -31,12 +31,12 @@ Every figure below comes from the whole channel with the core (both input stages
 | noise_high | high range, input noise averaged 100 MHz to 5 GHz, from .noise | ≤ 35 pA/√Hz | 26.7 pA/√Hz | ss_hot | extracted core | met |
 | p1db_low | low range, 1 dB compression input, peak-to-peak | ≥ 1.0 mA | 1.40 mA | ss_hot | extracted core | met |
 | offset | high range, output offset over 0 to 500 µA, worst of 30 samples | ≤ 10 mV | 2.77 mV | ss_hot | extracted core | met |
-| eye_high | high range, PRBS7 at 50 µA pp, vertical eye | ≥ 50 % | 73.8 % | ss_hot | extracted core | met |
+| eye_high | high range, PRBS7 at 50 µA pp, vertical eye | ≥ 50 % | 74.4 % | ss_hot | extracted core | met |
 | power | supply power in either range | ≤ 24 mW | 12.1 mW | tt only | extracted core | met |
 | vcm_out | output common mode below vdd | ≤ 0.3 V | 0.237 V | ff_cold | extracted core | met |
 | function_tt | PRBS7 bit errors in both ranges | 0 | 0 | tt only | extracted core | met |
 | function | PRBS7 bit errors in both ranges | 0 | 0 | every corner | extracted core | met |
-| peaking | peaking of the signal and replica paths in both ranges | ≤ 3 dB | 1.94 dB | tt | extracted core | met |
+| peaking | peaking of the signal and replica paths in both ranges | ≤ 3 dB | 1.95 dB | tt | extracted core | met |
 | loop_pm | DC loop phase margin, both ranges at 0 and 500 µA | ≥ 60° | 81.2° | ff_cold | extracted core | met |
 | startup | settling after a 1 µs supply ramp at 250 µA | ≤ 100 µs | 24.0 µs | ss_hot | extracted core | met |
 | core_bw_high | the core alone, photocurrent to the post-amplifier outputs (`signoff/core.toml`, bench core_ac) | ≥ 5.0 GHz | 5.30 GHz | ss_hot | extracted core | met |
@@ -45,7 +45,7 @@ Every figure below comes from the whole channel with the core (both input stages
 
 zt_high and bw_high meet the specification's limits with almost no margin (0.33 dB at ff_cold and 0.14 % at ss_hot), and the schematic targets of 54.5 dBΩ and 5.5 GHz, meant to leave room for extraction, were not reached. Four attempts on these two rows are recorded in `doc/failures.rst`. At tt the transimpedance splits as 331 Ω for the input stage, whose M1 takes 0.90 of the input current (`make report`, schematic), 1.12 for the post-amplifier and 1.73 for the buffer (ac bench, extracted core). The low range sits 7.5 dB below the high range at tt.
 
-The core layout (`layout/core.tcl`, picture in `doc/core_layout.png`) passes the kit's DRC with no error and matches its schematic in LVS, from `signoff run signoff/core.toml`. It covers 7670.8 µm² (core.area_um2 from that run), about 53 µm by 143 µm, most of it the 2 pF replica low-pass capacitor, the long rsil resistors and the post-amplifier tails. Extraction lowers the core's own bandwidth (core_ac) from 5.85 GHz on its schematic to 5.30 GHz at ss_hot (`signoff sim signoff/core.toml core_ac --corner ss_hot`, with and without `--schematic`).
+The core layout (`layout/core.tcl`, picture in `doc/core_layout.png`) passes the kit's DRC with no error and matches its schematic in LVS, from `signoff run signoff/core.toml`. It covers 7670.8 µm² (core.area_um2 from that run), about 53 µm by 143 µm, most of it the 2 pF replica low-pass capacitor, the long rsil resistors and the post-amplifier tails. The sign-off extracts capacitance only. Extraction lowers the core's own bandwidth (core_ac) from 5.85 GHz on its schematic to 5.30 GHz at ss_hot (`signoff sim signoff/core.toml core_ac --corner ss_hot`, with and without `--schematic`). With via, contact and wire resistance extracted as well (`parasitics = "rc"` in a scratch copy of `signoff/core.toml`), the same bench gives 4.57 GHz at ss_hot, below the 5.0 GHz of core_bw_high, so the capacitance-only figures are optimistic and the gap stands in `signoff/pending` (see `doc/failures.rst`).
 
 `make report` prints device currents and saturation margins from the schematic, because the extracted core has no device names. Over its 30 samples a corner, the post-amplifier and buffer tails dip up to 37 mV and 15 mV into triode at the slow corners, while the offset row holds in every sample. The OTA's folding sources keep at least 67 mV.
 
