@@ -22,7 +22,7 @@ arcrx is one lane of a 10 Gb/s optical receiver front end for chip-to-chip optic
 
 ## Results
 
-Every figure below comes from the whole channel with the core (both input stages, the replica low-pass and the post-amplifier) drawn, extracted by the sign-off and simulated in place of its schematic, while the buffer, the DC loop and the bias stay schematic with wire-load estimates. Each is the worst over the corners that its row covers, from one run of `signoff sim signoff/arcrx.toml BENCH --corner CORNER` for each bench at each of tt, ss_hot, ss_cold and ff_cold on the design as committed here. The offset row is the worst of 30 mismatch samples at each corner. CI recomputes every figure with `signoff run`.
+Every figure below comes from the whole channel with the core (both input stages, the replica low-pass and the post-amplifier) drawn, extracted by the sign-off and simulated in place of its schematic, while the buffer, the DC loop and the bias stay schematic with wire-load estimates. Each is the worst over the corners that its row covers, from one run of `signoff sim signoff/arcrx.toml BENCH --corner CORNER` for each bench at each of tt, ss_hot, ss_cold and ff_cold on the design as committed here, and `.ci/run` on a fresh clone of that design gave the same worst figures from `signoff run`. The offset row is the worst of 30 mismatch samples at each corner.
 
 | row | requirement | limit | worst | corner | source | status |
 |---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ Every figure below comes from the whole channel with the core (both input stages
 
 zt_high and bw_high meet the specification's limits with almost no margin (0.33 dB at ff_cold and 0.14 % at ss_hot), and the schematic targets of 54.5 dBΩ and 5.5 GHz, meant to leave room for extraction, were not reached. Four attempts on these two rows are recorded in `doc/failures.rst`. At tt the transimpedance splits as 331 Ω for the input stage, whose M1 takes 0.90 of the input current (`make report`, schematic), 1.12 for the post-amplifier and 1.73 for the buffer (ac bench, extracted core). The low range sits 7.5 dB below the high range at tt.
 
-The core layout (`layout/core.tcl`, picture in `doc/core_layout.png`) passes the kit's DRC with no error and matches its schematic in LVS, from `signoff run signoff/core.toml`. It covers 7670.8 µm² (core.area_um2 from that run), about 53 µm by 143 µm, most of it the 2 pF replica low-pass capacitor, the long rsil resistors and the post-amplifier tails. The sign-off extracts capacitance only. Extraction lowers the core's own bandwidth (core_ac) from 5.85 GHz on its schematic to 5.30 GHz at ss_hot (`signoff sim signoff/core.toml core_ac --corner ss_hot`, with and without `--schematic`). With via, contact and wire resistance extracted as well (`parasitics = "rc"` in a scratch copy of `signoff/core.toml`), the same bench gives 4.57 GHz at ss_hot, below the 5.0 GHz of core_bw_high, so the capacitance-only figures are optimistic and the gap stands in `signoff/pending` (see `doc/failures.rst`).
+The core layout (`layout/core.tcl`, picture in `doc/core_layout.png`) passes the kit's DRC with no error and matches its schematic in LVS, and `signoff run signoff/core.toml` ends SIGNOFF PASS, with the planted M1 unit slip (`tests/faults/core_m1_finger_swapped.patch`) failing LVS as it must. It covers 7652.9 µm² (core.area_um2 from that run), about 53 µm by 143 µm, most of it the 2 pF replica low-pass capacitor, the long rsil resistors and the post-amplifier tails. The sign-off extracts capacitance only. Extraction lowers the core's own bandwidth (core_ac) from 5.85 GHz on its schematic to 5.30 GHz at ss_hot (`signoff sim signoff/core.toml core_ac --corner ss_hot`, with and without `--schematic`). With via, contact and wire resistance extracted as well (`parasitics = "rc"` in a scratch copy of `signoff/core.toml`), the same bench gives 4.57 GHz at ss_hot, below the 5.0 GHz of core_bw_high, so the capacitance-only figures are optimistic and the gap stands in `signoff/pending` (see `doc/failures.rst`).
 
 `make report` prints device currents and saturation margins from the schematic, because the extracted core has no device names. Over its 30 samples a corner, the post-amplifier and buffer tails dip up to 37 mV and 15 mV into triode at the slow corners, while the offset row holds in every sample. The OTA's folding sources keep at least 67 mV.
 
