@@ -45,7 +45,7 @@ C {lab_pin.sym} 620 70 0 0 {name=l25 lab=vb_raw}
 C {lab_pin.sym} 580 100 0 0 {name=l26 lab=vb_raw}
 C {lab_pin.sym} 620 130 0 0 {name=l27 lab=vbs}
 C {lab_pin.sym} 620 100 0 0 {name=l28 lab=vss}
-T {one finger of fcg m2, k = 8} 640 50 0 0 0.2 0.2 {}
+T {a tenth of fcg m2} 640 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 600 300 0 0 {name=R1 w=0.5u l=155.6u model=rsil body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 270 0 0 {name=l29 lab=vbs}
 C {lab_pin.sym} 600 330 0 0 {name=l30 lab=vss}
@@ -163,7 +163,7 @@ T {follower, ctat is one vgs} 2840 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 2820 100 0 0 {name=R3 w=0.5u l=1280u model=rsil body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2820 70 0 0 {name=l115 lab=ctat}
 C {lab_pin.sym} 2820 130 0 0 {name=l116 lab=vss}
-T {15 kohm, current falls as rsil rises} 2860 50 0 0 0.2 0.2 {}
+T {17 kohm, current falls as rsil rises} 2860 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -300 0 0 {name=M25 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -330 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 2780 -300 0 0 {name=l118 lab=ctat_p}

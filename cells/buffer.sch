@@ -29,7 +29,7 @@ C {lab_pin.sym} 220 270 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} 180 300 0 0 {name=l14 lab=nb}
 C {lab_pin.sym} 220 330 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 220 300 0 0 {name=l16 lab=vss}
-T {58 x nb_buf at l 0.3, 2.6 ma} 240 250 0 0 0.2 0.2 {}
+T {29 x nb_buf at l 0.3} 240 250 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=l17 lab=inp}
 C {ipin.sym} -400 -260 0 0 {name=l18 lab=inn}
 C {opin.sym} -400 -220 0 0 {name=l19 lab=outp}
