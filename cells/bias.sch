@@ -49,7 +49,7 @@ T {a tenth of fcg m2} 640 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 600 300 0 0 {name=R1 w=0.5u l=155.6u model=rsil body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 270 0 0 {name=l29 lab=vbs}
 C {lab_pin.sym} 600 330 0 0 {name=l30 lab=vss}
-T {8 x v(in) / i2 of the fcg} 640 250 0 0 0.2 0.2 {}
+T {sets v(in) through the replica} 640 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=M8 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 780 -300 0 0 {name=l32 lab=pref}
