@@ -36,12 +36,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - ff_cold mismatch. A small M2 and a 100 µA standing current let one sample in three cut the signal M5 off.
      - serious
      - Standing current of five sigma or more of the pair offset, M2 sized for matching.
-     - ``dc`` prints ``m5_zero_ua`` in each of the 30 samples of the ``offset`` row at every corner.
+     - ``make report`` prints ``m5_zero_ua`` in each of 30 samples at every corner, from the schematic. On the extracted core, ``dc`` prints ``ctrl_zero_v`` and the ctrl window margins in each sample of the ``offset`` row.
    * - R6
      - ss_cold and ss_hot. The buffer pair and tail had 70 mV or less between them.
      - serious
      - fcg_out and the post-amplifier outputs at 0.9 V or more at ss_cold, split tails, longer channels.
-     - Headroom report of ``dc`` at every corner and in every mismatch sample (``headroom_pa_pair_mv``, ``headroom_pa_tail_mv``, ``headroom_buf_pair_mv``, ``headroom_buf_tail_mv`` and their least, ``headroom_min_mv``), with ``fcg_out_v`` and ``pa_common_v``. No row holds these figures, so they are printed and read, not gated.
+     - ``make report`` at every corner and in 30 mismatch samples, from the schematic (``headroom_pa_pair_mv``, ``headroom_pa_tail_mv``, ``headroom_buf_pair_mv``, ``headroom_buf_tail_mv``, ``headroom_ota_fold_mv``), and ``dc`` on the extracted core with ``fcg_out_v`` and ``pa_common_v``. No row holds these figures, so they are printed and read, not gated.
    * - R7
      - tt, 250 µA, integrator inputs swapped. A settling figure and a phase margin taken loosely would both pass a latched loop.
      - serious
