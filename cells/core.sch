@@ -46,6 +46,10 @@ C {sg13g2_pr/cap_cmim.sym} 420 300 0 0 {name=Cf model=cap_cmim w=36.5e-6 l=36.5e
 C {lab_pin.sym} 420 270 0 0 {name=l17 lab=fcg_ref}
 C {lab_pin.sym} 420 330 0 0 {name=l18 lab=vdd}
 T {2 pf to vdd, tracks r1} 340 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 360 0 0 {name=Crep model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 330 0 0 {name=l45 lab=fcg_rep}
+C {lab_pin.sym} 100 390 0 0 {name=l46 lab=vss}
+T {30 fF in place of the post-amplifier input on fcg_out, damps the replica booster} 0 440 0 0 0.2 0.2 {}
 C {postamp.sym} 700 0 0 0 {name=xpa}
 C {lab_pin.sym} 600 -20 0 0 {name=l19 lab=fcg_out}
 C {lab_pin.sym} 600 0 0 0 {name=l20 lab=fcg_ref}

@@ -27,6 +27,7 @@ set postamp {
 set lowpass {
     rf {0.5 178 6}
     cf {36.5 36.5}
+    crep {4.5 4.5}
 }
 
 # Metal4 trunk pitch
@@ -432,8 +433,11 @@ set tx(-1,outn) [tcl::mathfunc::min {*}$ax]
 set tx(1,outp) [tcl::mathfunc::max {*}$bx]
 set ty(-1,outn) {}
 set ty(1,outp) {}
-strap m12 $yp $xs a -1 {out -1} {sp -1.35} {outn 1.35}
-strap m12 $yp $xs b 1 {ref 1} {sn -0.45} {outp 0.45}
+# sources on wide straps, because wiring on sp and sn adds to R3's degeneration
+lassign [strap m12 $yp $xs a -1 {out -1} {sp -1.35} {outn 1.35}] first last
+wide -1 sp [expr {$yp - 1.35}] 0.7 -1 [expr {$last + $len(m12) + 0.38}]
+lassign [strap m12 $yp $xs b 1 {ref 1} {sn -0.45} {outp 0.45}] first last
+wide 1 sn [expr {$yp - 0.45}] 0.6 0 [expr {$first - $len(m12) - 0.38}]
 wide -1 out [expr {$yp - [gatey $width(m12)]}] 0.7 -1 [expr {$tx(-1,out) - 0.3}] [expr {$tx(-1,out) + 0.3}]
 wide -1 outn [expr {$yp + 1.35}] 0.7 1 [expr {$tx(-1,outn) - 0.3}]
 wide 1 outp [expr {$yp + 0.45}] 0.7 1 [expr {$tx(1,outp) + 0.3}]
@@ -590,6 +594,18 @@ bus -1 vss [expr {$head - 3.5}] $edge(-1)
 via 1 $edge(-1) [expr {$head - 3.5}] 3
 vwire m1 $edge(-1) [expr {$head - 3.5}] [expr {$head - 1.8}] 0.16
 
+# replica load over the middle of Rf, top plate down to Rf's fcg_rep head, bottom plate to the ring
+lassign [size lowpass crep] w l
+set yr [expr {$head + [lindex $piece(lowpass.rf) 1] / 2.0}]
+place [cmim $w $l] $xf $yr
+set yv [expr {$head - 1.6}]
+set xb [expr {$xf - $w / 2.0 + 1.02}]
+via 3 $west [expr {$yv - 0.9}] 5
+rect m5 [expr {$west - 0.5}] [expr {$yv - 1.3}] [expr {$xb + 0.5}] [expr {$yv + 0.5}]
+rect via5 [expr {$xb - 0.31}] [expr {$yv - 0.31}] [expr {$xb + 0.31}] [expr {$yv + 0.31}]
+rect m6 [expr {$xb - 0.84}] [expr {$yv - 0.84}] [expr {$xb + 0.84}] [expr {$yr + $w / 2.0 - 0.2}]
+via 1 $edge(1) $yr 5
+
 set ycaps $y
 # tails of the post-amplifier, mirrored about the axis, each in two stacked halves
 lassign [fingering postamp m34] wf l nf
@@ -691,10 +707,10 @@ set head [expr {$y - $tallest - 1.6}]
 set ytop [expr {$head + $tallest + 1.4}]
 stripes postamp.r3 0 $head
 lead 0 $head [expr {$head - 1.0}]
-bus -1 sp [expr {$head - 1.0}] 0
+wide -1 sp [expr {$head - 1.0}] 0.7 1 -0.35 0.35
 set far [far postamp.r3 $head]
-headvia 0 $far
-bus 1 sn $far 0
+lead 0 $far [expr {$far + 1.0}]
+wide 1 sn [expr {$far + 1.0}] 0.7 -1 -0.35 0.35
 set x5 [expr {[span postamp.r3] / 2.0 + 1.0 + [span fcg.r5] / 2.0}]
 set x4 [expr {$x5 + [span fcg.r5] / 2.0 + 1.0 + [span fcg.r4] / 2.0}]
 foreach s {-1 1} {
@@ -769,8 +785,8 @@ via 4 $xt [expr {$ytop + 1.1}]
 extend 1 ref [expr {$ytop + 1.1}]
 downlink 1 vdd $plate [expr {$yc - 2.0}]
 
-# trunks and ports, the supply trunks widened into the free tracks beside them
-array set widened {-1,vdd {-0.4 1.0} 1,vdd {0.4 1.0} -1,vss {0 0.4} 1,vss {0 0.4}}
+# trunks and ports, the supply and source trunks widened into the free tracks beside them
+array set widened {-1,vdd {-0.4 1.0} 1,vdd {0.4 1.0} -1,vss {0 0.4} 1,vss {0 0.4} -1,sp {-0.3 0.8} 1,sn {0.3 0.8}}
 foreach key [array names ty] {
     if {[llength $ty($key)] > 1} {
         set ends [list [tcl::mathfunc::min {*}$ty($key)] [tcl::mathfunc::max {*}$ty($key)]]
