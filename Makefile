@@ -6,7 +6,7 @@ PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist layout plot benches report model model-check records datasheet test check clean
+.PHONY: all netlist layout plot benches report model model-check records datasheet crossed test check clean
 .DELETE_ON_ERROR:
 
 all: netlist layout benches
@@ -78,6 +78,11 @@ datasheet: netlist layout
 	$(PYTHON) -m arcrx.datasheet plot
 	$(PYTHON) -m arcrx.datasheet table
 	$(PYTHON) -m arcrx.datasheet area
+
+# every bench once at the corners that benches/crossed.toml adds, then doc/crossed.rst; not part of the sign-off
+crossed: netlist layout
+	$(PYTHON) -m arcrx.crossed run
+	$(PYTHON) -m arcrx.crossed table
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -182,6 +182,18 @@ def read_runs():
     return read_json(path, f"{path.relative_to(ROOT)} does not exist: run python3 -m arcrx.datasheet run first")
 
 
+def run_logged(name, command, log):
+    """Runs command from the project's root into log, echoes what it printed, and returns its exit status."""
+    print(f"== {name}: {' '.join(command)}", flush=True)
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as output:
+        output.write("$ " + " ".join(command) + "\n")
+        output.flush()
+        done = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
+    print(log.read_text().split("\n", 1)[1], end="")
+    return done.returncode
+
+
 def run(benches):
     configured = configured_benches()
     wanted = list(benches) or [*BENCHES, "model"]
@@ -197,16 +209,9 @@ def run(benches):
         if bench not in configured:
             raise MeasureError(f"{CONFIG} has no bench named {bench}")
         command = command_of(bench)
-        print(f"== {bench}: {' '.join(command)}", flush=True)
-        log = ROOT / RUNS / f"{bench}.log"
-        log.parent.mkdir(parents=True, exist_ok=True)
-        with open(log, "w") as output:
-            output.write("$ " + " ".join(command) + "\n")
-            output.flush()
-            done = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
-        print(log.read_text().split("\n", 1)[1], end="")
-        runs[bench] = {"command": " ".join(command), "folder": f"{RUNS}/{bench}", "status": done.returncode}
-        if done.returncode != 0:
+        status = run_logged(bench, command, ROOT / RUNS / f"{bench}.log")
+        runs[bench] = {"command": " ".join(command), "folder": f"{RUNS}/{bench}", "status": status}
+        if status != 0:
             failed.append(bench)
         runs_file().write_text(json.dumps(runs, indent=1) + "\n")
     runs_file().write_text(json.dumps(runs, indent=1) + "\n")
