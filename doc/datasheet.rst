@@ -4,7 +4,7 @@ arcrx
 
 arcrx is one lane of a 10 Gb/s optical receiver front end for chip-to-chip optical I/O in IHP SG13G2. It converts the current of a 150 fF photodiode into a differential CML signal, with a transimpedance of at least 54 dBΩ over at least 5 GHz and no inductor. It is built from sg13_lv MOS devices, rsil resistors and cap_cmim capacitors only.
 
-The input stage is a feed-forward common-gate (FCG) stage. A two-device booster (M2, M3) drives the gate of the common-gate device M1, which lowers the input impedance to about 9 Ω at 100 MHz (tt, block data of the bench model) at little headroom cost. An identical replica stage on a dummy photodiode, followed by an RC low-pass, gives the reference, so the channel is pseudo-differential from its first node. A resistively loaded post-amplifier with an RC-degenerated equalizing zero and a CML buffer follow. A gm-C integrator senses the outputs and sinks the average photocurrent at the input through M5, which holds the operating point and the output offset from 0 to 500 µA of DC photocurrent. The pin low_range lowers the input stage's load for strong lanes.
+The input stage is a feed-forward common-gate (FCG) stage. A two-device booster (M2, M3) drives the gate of the common-gate device M1, which lowers the input impedance to about 9 Ω at 100 MHz (tt, block data of the bench model) at little headroom cost. An identical replica stage on a dummy photodiode, loaded by a capacitor (Crep) in place of the post-amplifier's input and followed by an RC low-pass, gives the reference, so the channel is pseudo-differential from its first node. A resistively loaded post-amplifier with an RC-degenerated equalizing zero and a CML buffer follow. A gm-C integrator senses the outputs and sinks the average photocurrent at the input through M5, which holds the operating point and the output offset from 0 to 500 µA of DC photocurrent. The pin low_range lowers the input stage's load for strong lanes.
 
 ::
 
@@ -87,11 +87,15 @@ Every figure of this datasheet holds under these conditions, which are those of 
      -
      -
 
-The corners are tt (1.2 V, 27 °C), ss_hot (1.08 V, 100 °C), ss_cold (1.08 V, 0 °C) and ff_cold (1.32 V, 0 °C), with the kit's worst-case resistor and capacitor models at the slow corners and best-case ones at ff_cold.
+The corners are tt (1.2 V, 27 °C), ss_hot (1.08 V, 100 °C), ss_cold (1.08 V, 0 °C) and ff_cold (1.32 V, 0 °C), with the kit's worst-case resistor and capacitor models at the slow corners and best-case ones at ff_cold. The sign-off also runs ff_cold_wcs (1.32 V, 0 °C, fast transistors with worst-case passives), which the table below leaves out.
 
 .. include:: characteristics.rst
 
-The characteristics come from one ``make datasheet`` run on the design as committed. The same rows, judged by ``signoff run signoff/arcrx.toml`` in CI, give the same worst figures. The noise rows are estimated from ngspice's .noise analysis. ngspice transients carry no device noise, so the eye and swing rows are noise-free. The capacitance-only extraction is optimistic for the core's bandwidth. With via, contact and wire resistance extracted as well, the core alone reaches 4.57 GHz at ss_hot instead of 5.30 GHz (``doc/failures.rst``, "Via and contact resistance of the drawn core").
+The characteristics come from one ``make datasheet`` run on the design as committed. The same rows, judged by ``signoff run signoff/arcrx.toml`` in CI, give the same worst figures at these four corners. The noise rows are estimated from ngspice's .noise analysis. ngspice transients carry no device noise, so the eye and swing rows are noise-free. The capacitance-only extraction is optimistic for the core's bandwidth. With via, contact and wire resistance extracted as well (scratch runs with ``parasitics = "rc"``), the core alone reaches 4.54 GHz at ss_hot instead of 5.30 GHz and the channel's bw_high 4.31 GHz, while zt_high holds with 54.8 dBΩ at ff_cold (``doc/failures.rst``, "Via and contact resistance of the drawn core").
+
+.. include:: crossed.rst
+
+The crossing of fast transistors with worst-case passives (ff_cold_wcs) was first run the same way. It is now a corner of the sign-off, after the replica's booster peaked 3.27 dB there without Crep (``doc/design_review.rst``, R28).
 
 Channel model
 =============
@@ -122,31 +126,31 @@ The bench ``model`` of ``signoff/arcrx.toml`` (``arcrx/model_bench.py``, decks i
      - 56.09
      - 7.19
      - 7.26
-     - 0.98
-     - 1.59
+     - 1.00
+     - 1.60
    * - ss_hot
      - 58.05
      - 58.08
      - 4.97
      - 5.01
-     - 0.74
+     - 0.76
      - 1.67
    * - ss_cold
      - 55.70
      - 55.72
-     - 6.24
+     - 6.23
      - 6.28
-     - 0.69
-     - 1.49
+     - 0.71
+     - 1.52
    * - ff_cold
      - 54.33
      - 54.33
      - 9.23
      - 9.34
-     - 1.18
-     - 1.39
+     - 1.19
+     - 1.41
 
-The model's compression point in the low range is 2.35 mA at tt, 1.52 mA at ss_hot, 1.88 mA at ss_cold and 3.32 mA at ff_cold, against 2.41, 1.40, 1.62 and 3.73 mA from the compression bench, so the model's dynamic range lies between 1.0 dB below (ff_cold) and 1.3 dB above (ss_cold) what the compression bench would give. Taken with the bench's 1.40 mA at ss_hot, the dynamic range there is 32.6 dB.
+The model's compression point in the low range is 2.35 mA at tt, 1.52 mA at ss_hot, 1.88 mA at ss_cold and 3.32 mA at ff_cold, against 2.41, 1.40, 1.62 and 3.73 mA from the compression bench, so the model's dynamic range lies between 1.0 dB below (ff_cold) and 1.3 dB above (ss_cold) what the compression bench would give. Taken with the bench's 1.40 mA at ss_hot, the dynamic range there is 32.5 dB.
 
 Dynamic range
 -------------
@@ -163,9 +167,9 @@ The sensitivity is the peak-to-peak photocurrent in the high range that gives a 
      - Dynamic range (dB)
      - Optical range (dB)
    * - tt
-     - 39.6
+     - 39.7
      - 2.35
-     - 35.5
+     - 35.4
      - 17.7
    * - ss_hot
      - 32.9
@@ -178,12 +182,12 @@ The sensitivity is the peak-to-peak photocurrent in the high range that gives a 
      - 34.3
      - 17.1
    * - ff_cold
-     - 45.3
+     - 45.4
      - 3.32
      - 37.3
      - 18.6
 
-The stretch goal of 28 dB is met with 5.3 dB to spare at the worst corner. In optical power the range is half as many decibels, because the photocurrent is proportional to the optical power. With a responsivity of ℛ A/W, the optical modulation amplitude at the sensitivity is :math:`i_s/ℛ`, so at 1 A/W the worst sensitivity (45.3 µA at ff_cold) is −13.4 dBm and the lowest compression point (1.52 mA at ss_hot) is +1.8 dBm.
+The stretch goal of 28 dB is met with 5.3 dB to spare at the worst corner. In optical power the range is half as many decibels, because the photocurrent is proportional to the optical power. With a responsivity of ℛ A/W, the optical modulation amplitude at the sensitivity is :math:`i_s/ℛ`, so at 1 A/W the worst sensitivity (45.4 µA at ff_cold) is −13.4 dBm and the lowest compression point (1.52 mA at ss_hot) is +1.8 dBm.
 
 Long records
 ------------
@@ -203,57 +207,57 @@ Long records
      - Output noise (mV rms)
    * - tt
      - high
-     - 94.2
-     - 48.4
+     - 94.3
+     - 48.3
      - 3e-19
-     - 0.42
+     - 0.41
      - 1.79
    * - ss_hot
      - high
-     - 69.0
-     - 38.0
-     - 6e-16
+     - 68.5
+     - 37.9
+     - 9e-16
      - 0.19
-     - 1.86
+     - 1.87
    * - ss_cold
      - high
-     - 86.7
-     - 53.6
+     - 86.6
+     - 53.8
      - 2e-21
      - 0.36
      - 1.56
    * - ff_cold
      - high
-     - 92.5
-     - 43.2
+     - 92.3
+     - 43.0
      - 2e-15
      - 0.43
      - 1.67
    * - tt
      - low
-     - 91.4
+     - 91.5
      - 88.6
      - below 1e-100
      - 0.90
      - 1.46
    * - ss_hot
      - low
-     - 81.1
-     - 79.4
+     - 80.8
+     - 79.1
      - below 1e-100
      - 0.75
      - 1.57
    * - ss_cold
      - low
-     - 92.6
-     - 90.7
+     - 92.5
+     - 90.6
      - below 1e-100
      - 0.85
      - 1.37
    * - ff_cold
      - low
-     - 84.7
-     - 85.4
+     - 84.5
+     - 85.2
      - below 1e-100
      - 0.95
      - 1.30
@@ -300,12 +304,12 @@ Each plot is generated by ``arcrx/datasheet.py`` from the ``make datasheet`` run
 Supply
 ------
 
-Ripple on vdd is not rejected above a few MHz. At tt it reaches the differential output at −3.4 dB at 100 MHz and −1.8 dB at 1 GHz, and at every corner at up to +8.4 dB near 6 GHz. At tt, 1 mV of ripple at 100 MHz is equivalent to about 1.1 µA of photocurrent, against a sensitivity of 39.6 µA pp. The replica's low-pass capacitor returns to vdd, so above about 10 MHz fcg_ref follows the supply once, while fcg_out follows it about 1.35 times through the booster's resistors, and the stages after the core amplify the difference. The supply of arcrx must therefore be filtered or regulated for the lane's wanted sensitivity. The specification sets no limit on it, and the design review keeps the case as R27.
+Ripple on vdd is not rejected above a few MHz. At tt it reaches the differential output at −3.4 dB at 100 MHz and −1.7 dB at 1 GHz, and at every corner at up to +8.4 dB near 6 GHz. At tt, 1 mV of ripple at 100 MHz is equivalent to about 1.1 µA of photocurrent, against a sensitivity of 39.7 µA pp. The replica's low-pass capacitor returns to vdd, so above about 10 MHz fcg_ref follows the supply once, while fcg_out follows it about 1.35 times through the booster's resistors, and the stages after the core amplify the difference. The supply of arcrx must therefore be filtered or regulated for the lane's wanted sensitivity. The specification sets no limit on it, and the design review keeps the case as R27.
 
 Layout and area
 ===============
 
-The core (both input stages, the replica low-pass and the post-amplifier) is drawn by ``layout/core.tcl``. The signal and replica input stages share one symmetry axis, with M1, M2 and M3 of both paths interdigitated in common-centroid order between dummies and R1 interleaved. The post-amplifier pair sits on the axis in common-centroid order with its tails mirrored about it. ``signoff run signoff/core.toml`` finds no DRC error and an LVS match, and gives core.area_um2 = 7652.9 µm² in CI. The buffer, the DC loop and the bias are not drawn.
+The core (both input stages, the replica low-pass and the post-amplifier) is drawn by ``layout/core.tcl``. The signal and replica input stages share one symmetry axis, with M1, M2 and M3 of both paths interdigitated in common-centroid order between dummies and R1 interleaved. The post-amplifier pair sits on the axis in common-centroid order with its tails mirrored about it. The replica's load Crep lies over the middle of Rf. ``signoff run signoff/core.toml`` finds no DRC error and an LVS match, and gives core.area_um2 = 7652.9 µm² in CI. The buffer, the DC loop and the bias are not drawn.
 
 .. figure:: core_layout.png
 

@@ -173,7 +173,32 @@ The changes to the plan that the corner work brought (the buffer tail on an open
      - None. Instance names are local to their cells (``xbias.R3`` and ``xcore.xpa.R3``), and the documents name the cell with the device.
      - None needed.
    * - R27
-     - Every corner, both ranges. Ripple on vdd reaches the differential output at −3.4 dB at 100 MHz and −1.8 dB at 1 GHz (tt), and at up to +8.4 dB near 6 GHz, that is about 1.1 µA of input-referred photocurrent per mV of ripple at 100 MHz and tt. The replica's low-pass capacitor returns to vdd, so above about 10 MHz fcg_ref follows the supply once, while fcg_out follows it about 1.35 times through the booster's resistors R2 and R3, and the post-amplifier and buffer amplify the difference.
+     - Every corner, both ranges. Ripple on vdd reaches the differential output at −3.4 dB at 100 MHz and −1.7 dB at 1 GHz (tt), and at up to +8.4 dB near 6 GHz, that is about 1.1 µA of input-referred photocurrent per mV of ripple at 100 MHz and tt. The replica's low-pass capacitor returns to vdd, so above about 10 MHz fcg_ref follows the supply once, while fcg_out follows it about 1.35 times through the booster's resistors R2 and R3, and the post-amplifier and buffer amplify the difference.
      - serious
      - None in this design. A replica without its low-pass would track the signal path's ripple, but its noise would add to the input noise, which at ss_hot already takes 26.7 of the 35 pA/√Hz that noise_high allows. The specification has no supply rejection row, and the datasheet states the figure and asks for a filtered or regulated supply.
      - ``benches/psrr.sp`` in ``make datasheet`` (figure ``out_per_ripple_high_db``), and the datasheet's supply rejection curve.
+
+Crossed corners
+---------------
+
+These two cases were found by running every bench of the channel at crossings of the locked corners (``make crossed``), not by a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - ff process, 0 C, 1.32 V with worst-case passives, a crossing that no locked corner runs. The replica's fcg_rep drives only the low-pass resistor Rf, lighter than the post-amplifier input on fcg_out, so the replica booster peaked 3.27 dB in the low range against the 3 dB of the peaking row.
+     - serious
+     - Crep, 30 fF of cap_cmim from fcg_rep to vss in place of the post-amplifier input. The ``ac`` bench then gives 2.41 dB there.
+     - ff_cold_wcs is a corner of ``signoff/arcrx.toml``, so every row, peaking among them, is judged there in CI.
+   * - R29
+     - ss process, 0 C, 1.08 V with best-case passives, a crossing that no locked corner runs. The transimpedance follows R1 while the gain after the input stage is held by the constant-gm bias, so zt_high reads 51.7 dBΩ against 54 dBΩ.
+     - serious
+     - None in this design. It would need about 2.3 dB more transimpedance at the bandwidth that ss_hot allows, or a trim of R1.
+     - ``make crossed`` (``doc/crossed.rst``). The case stands in ``signoff/pending``.

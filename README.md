@@ -1,6 +1,6 @@
 # arcrx
 
-arcrx is one lane of a 10 Gb/s optical receiver front end for chip-to-chip optical I/O, in the IHP SG13G2 process. It turns the current of a 150 fF photodiode into a differential CML signal with no inductor, from sg13_lv MOS devices, rsil resistors and cap_cmim capacitors only. The input stage is a feed-forward common-gate (FCG) stage, in which a two-device booster (M2, M3) drives the gate of the common-gate device M1, so the input impedance stays low at little headroom cost. An identical replica FCG on a dummy photodiode, low-passed, gives the reference, so the channel is pseudo-differential from its first node. A resistively loaded post-amplifier with an RC-degenerated equalizing zero and a CML buffer follow. The post-amplifier tails run on a constant-gm current, and the buffer tail on a Vgs-over-rsil current that holds the buffer's load drop, and so the output common mode, nearly flat over corners. A gm-C integrator senses the outputs and sinks the average photocurrent at the input, which holds the operating point and the output offset from 0 to 500 µA of DC photocurrent. The pin low_range lowers the FCG load for strong lanes.
+arcrx is one lane of a 10 Gb/s optical receiver front end for chip-to-chip optical I/O, in the IHP SG13G2 process. It turns the current of a 150 fF photodiode into a differential CML signal with no inductor, from sg13_lv MOS devices, rsil resistors and cap_cmim capacitors only. The input stage is a feed-forward common-gate (FCG) stage, in which a two-device booster (M2, M3) drives the gate of the common-gate device M1, so the input impedance stays low at little headroom cost. An identical replica FCG on a dummy photodiode, loaded like the signal stage and low-passed, gives the reference, so the channel is pseudo-differential from its first node. A resistively loaded post-amplifier with an RC-degenerated equalizing zero and a CML buffer follow. The post-amplifier tails run on a constant-gm current, and the buffer tail on a Vgs-over-rsil current that holds the buffer's load drop, and so the output common mode, nearly flat over corners. A gm-C integrator senses the outputs and sinks the average photocurrent at the input, which holds the operating point and the output offset from 0 to 500 µA of DC photocurrent. The pin low_range lowers the FCG load for strong lanes.
 
 ```
  photodiode                                                                     next-stage CML pair
@@ -64,6 +64,7 @@ make report   # device currents and saturation margins, from the schematic, 30 s
 make model    # the channel model fitted at each corner (bench model), into build/datasheet/model
 make records  # PRBS15 and PRBS31 records through each corner's model, with noise and compression
 make datasheet  # every bench and the model at the four corners, the records, then the datasheet's plots and tables
+make crossed  # every bench once at the crossed corners of benches/crossed.toml, then doc/crossed.rst
 make model-check  # the model at tt held to the zt_high and bw_high limits
 make plot     # doc/core_layout.png from the GDS
 make check    # the Python tests, signoff run on each configuration in signoff/, then signoff/pending
@@ -76,8 +77,8 @@ The project needs ngspice, xschem, Magic, KLayout's Python module (for the plot)
 | folder | contents |
 |---|---|
 | cells | xschem schematics and symbols: the leaf cells fcg, postamp, buffer, dcloop and bias, and the levels core and arcrx |
-| benches | ngspice testbenches, one per bench of the sign-off, the parts that they share, the model's block simulations (`model/`), the schematic device report (`report.sp`, `report.toml`) and the datasheet's own benches (`response.sp`, `psrr.sp`, `datasheet.toml`) |
-| arcrx | measurement code (`measure.py`), the figures of each bench (`post.py`), the PRBS source writer (`patterns.py`), the channel model (`model.py`) and its bench (`model_bench.py`), the long records (`records.py`) and the datasheet's generator (`datasheet.py`) |
+| benches | ngspice testbenches, one per bench of the sign-off, the parts that they share, the model's block simulations (`model/`), the schematic device report (`report.sp`, `report.toml`), the datasheet's own benches (`response.sp`, `psrr.sp`, `datasheet.toml`) and the crossed corners (`crossed.toml`) |
+| arcrx | measurement code (`measure.py`), the figures of each bench (`post.py`), the PRBS source writer (`patterns.py`), the channel model (`model.py`) and its bench (`model_bench.py`), the long records (`records.py`), the datasheet's generator (`datasheet.py`) and the crossed-corner runs and their table (`crossed.py`) |
 | layout | the Magic script that draws the core, and the script that draws its picture |
 | signoff | the sign-off configurations of the channel (`arcrx.toml`) and of the drawn core (`core.toml`), the locked limits and the pending list |
 | tests | tests of the measurement code, the model, the records and the datasheet's figures, their inputs in `tests/cases`, and the planted faults in `tests/faults` |
