@@ -79,7 +79,7 @@ datasheet: netlist layout
 	$(PYTHON) -m arcrx.datasheet table
 	$(PYTHON) -m arcrx.datasheet area
 
-# every bench once at the corners that benches/crossed.toml adds, then doc/crossed.rst; not part of the sign-off
+# every bench once at the corners that benches/crossed.toml adds, then doc/crossed.rst, outside the sign-off
 crossed: netlist layout
 	$(PYTHON) -m arcrx.crossed run
 	$(PYTHON) -m arcrx.crossed table

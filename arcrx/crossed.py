@@ -1,5 +1,6 @@
 """The channel's benches at crossed corners: python3 -m arcrx.crossed {corners,run,table}, from the project's root."""
 
+import shutil
 import sys
 
 from arcrx.datasheet import (ROOT, limit_text, load_config, number, printed_figures, read_limits, rst_table, run_logged,
@@ -45,9 +46,11 @@ def command_of(bench):
 def run(benches):
     """Each bench at every crossed corner. signoff sim ends non-zero when a row is missed as well as when a run
     fails, so a non-zero status is only reported here, and the table fails on any figure that a run did not print."""
+    unknown = [bench for bench in benches if bench not in BENCHES]
+    if unknown:
+        raise MeasureError(f"no crossed run of {', '.join(unknown)}; there are {', '.join(BENCHES)}")
     for bench in benches or BENCHES:
-        if bench not in BENCHES:
-            raise MeasureError(f"no crossed run of {bench}; there are {', '.join(BENCHES)}")
+        shutil.rmtree(ROOT / RUNS / bench, ignore_errors=True)
         status = run_logged(bench, command_of(bench), ROOT / RUNS / f"{bench}.log")
         if status != 0:
             print(f"== {bench}: signoff sim ended with status {status}; see {RUNS}/{bench}.log")

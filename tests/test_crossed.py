@@ -150,6 +150,16 @@ def test_a_garbled_figure_fails(project):
         crossed.table()
 
 
-def test_an_unknown_bench_is_refused(project):
+def test_an_unknown_bench_is_refused_before_any_run(project, monkeypatch):
+    started = []
+    monkeypatch.setattr(crossed, "run_logged", lambda *arguments: started.append(arguments) or 0)
     with pytest.raises(MeasureError, match="no crossed run of model"):
-        crossed.run(["model"])
+        crossed.run(["ac", "model"])
+    assert started == []
+
+
+def test_a_run_starts_from_an_empty_folder(project, monkeypatch):
+    write_run(project, "ac", "slow_cold_high", "gain_db = 60\n")
+    monkeypatch.setattr(crossed, "run_logged", lambda *arguments: 1)
+    crossed.run(["ac"])
+    assert not (project / crossed.RUNS / "ac").exists()
