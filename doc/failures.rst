@@ -303,9 +303,9 @@ Via and contact resistance of the drawn core
 
 The sign-off extracts the core's capacitance only. With resistance extracted too (``parasitics = "rc"`` in a scratch copy of ``signoff/core.toml``), ``core_ac`` at ss_hot fell from 5.30 GHz to 4.09 GHz, and from 7.74 GHz to 5.25 GHz at tt. The resistance is real. Each finger of the fast devices was reached through one contact (17 Ω a cut) and a single-cut via stack (9 Ω a cut), so M1's source saw 67 Ω to the in port and its drain 32 Ω to the fcg_out spine, and the rsil heads carried one contact each, where the rc netlist drops the model's own end resistance. The very large pieces (up to 7.7e14 Ω) on vss in that netlist lie in parallel with paths of a few ohms and do not change the result. M1's sources were taken straight to the in trunk, M1 given stacked via pairs, R1's vdd heads a second contact, every resistor lead two Via2 cuts, and the vdd and vss trunks were widened. The same run then gave 4.57 GHz at ss_hot, 6.15 GHz at tt and 7.38 GHz at ff_cold, while the capacitance-only figure held at 5.30 GHz. Stacked vias on M2, M3 and the post-amplifier pair cost more bandwidth in capacitance than they won in resistance, and with every wiring resistance of the fast nets set near zero the rc figure reached only about 5.3 GHz, so the rest sits in the resistor heads, the one-ended gate contacts and the contacts of each finger. The capacitance-only sign-off is therefore optimistic, and the gap stands in ``signoff/pending``.
 
-A second attempt went after the post-amplifier's source nets. In the rc netlist the degeneration resistor R3 reached the sources of the pair through 110 to 115 Ω of wiring on each side, mostly the 0.2 µm Metal3 straps and the single Metal4 trunks that carry sp and sn down to R3 below the input rows. The degeneration was then about 1.9 times the drawn resistor, and the post-amplifier's gain fell from 1.12 to 0.90 at tt. The source straps were widened to 0.6 and 0.7 µm with pairs of Via3 cuts, the two trunks were widened into their free tracks, and R3's leads were moved onto wide straps. The wiring between R3 and the pair fell to about 64 Ω. With the channel's ``ac`` bench on the rc netlist, zt_high at ff_cold rose from 53.5 dBΩ to 54.8 dBΩ, so that row holds at the four locked corners with resistance extracted too. bw_high at ss_hot went from 4.34 GHz to 4.31 GHz and ``core_ac`` from 4.57 GHz to 4.54 GHz, because the wiring no longer sets part of the degeneration. A wider vss strap under M3's sources was tried as well. It added capacitance to g1 and x and took the capacitance-only bw_high to 4.997 GHz, so it was dropped.
+A second attempt went after the post-amplifier's source nets. In the rc netlist the degeneration resistor R3 reached the sources of the pair through 110 to 115 Ω of wiring on each side, made of the 0.2 µm Metal3 straps, the single Metal4 trunks that carry sp and sn down to R3 below the input rows, and one via stack at each finger. The degeneration was then close to twice the drawn resistor, and the post-amplifier's gain fell from 1.12 to 0.90 at tt. The source straps were widened to 0.6 and 0.7 µm with pairs of Via3 cuts, the two trunks were widened into their free tracks, and R3's leads were moved onto wide straps. The wiring between R3 and the pair fell to about 64 Ω. With the channel's ``ac`` bench on the rc netlist, zt_high at ff_cold rose from 53.5 dBΩ to 54.8 dBΩ, so that row holds at the four locked corners with resistance extracted too. bw_high at ss_hot went from 4.34 GHz to 4.31 GHz and ``core_ac`` from 4.57 GHz to 4.54 GHz, because the wiring no longer sets part of the degeneration. A wider vss strap under M3's sources was tried as well. It added capacitance to g1 and x and took the capacitance-only bw_high to 4.997 GHz, so it was dropped.
 
-The third attempt asked what the rc netlist leaves to trade. Every extracted resistance of the channel's rc netlist was scaled by 1e-3, one group of nets at a time (``ac`` deck, ss_hot). All of them together gave 5.13 GHz. In and ref_in gave +0.24 GHz, vss +0.18 GHz, vdd and the two input-stage outputs +0.09 GHz each, the outputs +0.05 GHz, and sp and sn −0.09 GHz. The bandwidth of the current into the input pin falls from 6.35 GHz to 5.66 GHz with resistance extracted, and that of the input stage from 5.34 GHz to 4.49 GHz, so the loss sits in the front end, in the source connections of M1, M2 and M3 with their Via1 and Via2 cuts. Shortening R1 buys little back. From 26 µm to 22, 20 and 18 µm the rc figure at ss_hot went from 4.31 GHz to 4.45, 4.52 and 4.60 GHz, while zt_high at ff_cold fell from 54.8 dBΩ to 53.7, 53.0 and 52.3 dBΩ. One decibel of transimpedance then buys about 0.2 dB of bandwidth, against 0.4 to 0.6 dB with capacitance only. Only with every extracted resistance removed does the channel pass 5.0 GHz, so the row needs a faster input stage rather than better wiring, and the gap stays in ``signoff/pending`` with its best figure.
+The third attempt asked what the rc netlist leaves to trade. Every extracted resistance of the channel's rc netlist was scaled by 1e-3, one group of nets at a time (``ac`` deck, ss_hot, layout of the first attempt). All of them together gave 5.13 GHz. In and ref_in gave +0.24 GHz, vss +0.18 GHz, vdd and the two input-stage outputs +0.09 GHz each, the outputs +0.05 GHz, and sp and sn −0.09 GHz. The bandwidth of the current into the input pin falls from 6.35 GHz to 5.66 GHz with resistance extracted, and that of the input stage from 5.34 GHz to 4.49 GHz, so the loss sits in the front end, in the source connections of M1, M2 and M3 with their Via1 and Via2 cuts. Shortening R1 buys little back. From 26 µm to 22, 20 and 18 µm the rc figure at ss_hot went from 4.31 GHz to 4.45, 4.52 and 4.60 GHz, while zt_high at ff_cold fell from 54.8 dBΩ to 53.7, 53.0 and 52.3 dBΩ. One decibel of transimpedance then buys about 0.2 dB of bandwidth, against 0.4 to 0.6 dB with capacitance only. Only with every extracted resistance removed does the channel pass 5.0 GHz, so the row needs a faster input stage rather than better wiring, and the gap stays in ``signoff/pending`` with its best figure.
 
 Crossed corners
 ---------------

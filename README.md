@@ -22,7 +22,7 @@ arcrx is one lane of a 10 Gb/s optical receiver front end for chip-to-chip optic
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum over the corners, the curves, the channel model and its long records, and the area. Every transistor figure below comes from the whole channel with the core (both input stages, the replica low-pass and the post-amplifier) drawn, extracted by the sign-off and simulated in place of its schematic, while the buffer, the DC loop and the bias stay schematic with wire-load estimates. Each is the worst over the corners that its row covers, from one `make datasheet` run on the design as committed here (`signoff sim benches/datasheet.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` for each bench, a configuration that includes `signoff/arcrx.toml`), and `.ci/run` on a fresh clone of that design gave the same worst figures from `signoff run`. The offset row is the worst of 30 mismatch samples at each corner. The model rows come from the bench model, which fits the channel model to block simulations of the extracted core and the schematic blocks at each corner, and compares its bandwidth with the channel's own .ac.
+The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum over the corners, the curves, the channel model and its long records, and the area. Every transistor figure below comes from the whole channel with the core (both input stages, the replica low-pass and the post-amplifier) drawn, extracted by the sign-off and simulated in place of its schematic, while the buffer, the DC loop and the bias stay schematic with wire-load estimates. Each is the worst over the corners that its row covers, from `signoff run` in `.ci/run` on a fresh clone of the design as committed here. The corners are the four locked ones (tt, ss_hot, ss_cold, ff_cold) and ff_cold_wcs, fast transistors with worst-case passives, which the project adds because the replica's booster peaked above its limit there before it had its own load (design review R28). The offset row is the worst of 30 mismatch samples at each of the four locked corners. One `make datasheet` run on the same design (`signoff sim benches/datasheet.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` for each bench) gives the same figures at those four corners. The model rows come from the bench model, which fits the channel model to block simulations of the extracted core and the schematic blocks at each corner, and compares its bandwidth with the channel's own .ac.
 
 | row | requirement | limit | worst | corner | source | status |
 |---|---|---|---|---|---|---|
@@ -30,24 +30,28 @@ The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical
 | bw_high | high range, −3 dB bandwidth with the 150 fF photodiode | ≥ 5.0 GHz | 5.007 GHz | ss_hot | extracted core | met |
 | noise_high | high range, input noise averaged 100 MHz to 5 GHz, from .noise | ≤ 35 pA/√Hz | 26.7 pA/√Hz | ss_hot | extracted core | met |
 | p1db_low | low range, 1 dB compression input, peak-to-peak | ≥ 1.0 mA | 1.40 mA | ss_hot | extracted core | met |
-| offset | high range, output offset over 0 to 500 µA, worst of 30 samples | ≤ 10 mV | 2.77 mV | ss_hot | extracted core | met |
-| eye_high | high range, PRBS7 at 50 µA pp, vertical eye | ≥ 50 % | 74.4 % | ss_hot | extracted core | met |
+| offset | high range, output offset over 0 to 500 µA, worst of 30 samples | ≤ 10 mV | 1.98 mV | ss_hot | extracted core | met |
+| eye_high | high range, PRBS7 at 50 µA pp, vertical eye | ≥ 50 % | 74.2 % | ss_hot | extracted core | met |
 | power | supply power in either range | ≤ 24 mW | 12.1 mW | tt only | extracted core | met |
-| vcm_out | output common mode below vdd | ≤ 0.3 V | 0.237 V | ff_cold | extracted core | met |
+| vcm_out | output common mode below vdd | ≤ 0.3 V | 0.252 V | ff_cold_wcs | extracted core | met |
 | function_tt | PRBS7 bit errors in both ranges | 0 | 0 | tt only | extracted core | met |
 | function | PRBS7 bit errors in both ranges | 0 | 0 | every corner | extracted core | met |
-| peaking | peaking of the signal and replica paths in both ranges | ≤ 3 dB | 1.95 dB | tt | extracted core | met |
-| loop_pm | DC loop phase margin, both ranges at 0 and 500 µA | ≥ 60° | 81.2° | ff_cold | extracted core | met |
+| peaking | peaking of the signal and replica paths in both ranges | ≤ 3 dB | 2.41 dB | ff_cold_wcs | extracted core | met |
+| loop_pm | DC loop phase margin, both ranges at 0 and 500 µA | ≥ 60° | 78.2° | ff_cold_wcs | extracted core | met |
 | startup | settling after a 1 µs supply ramp at 250 µA | ≤ 100 µs | 24.0 µs | ss_hot | extracted core | met |
 | core_bw_high | the core alone, photocurrent to the post-amplifier outputs (`signoff/core.toml`, bench core_ac) | ≥ 5.0 GHz | 5.30 GHz | ss_hot | extracted core | met |
-| model_bw | model bandwidth against the transistors | ≤ 10 % | 1.18 % | ff_cold | model | met |
+| model_bw | model bandwidth against the transistors | ≤ 10 % | 1.26 % | ff_cold_wcs | model | met |
 | dr | input dynamic range, model (stretch) | ≥ 28 dB | 33.3 dB | ss_hot | model | met |
 
-zt_high and bw_high meet the specification's limits with almost no margin (0.33 dB at ff_cold and 0.14 % at ss_hot), and the schematic targets of 54.5 dBΩ and 5.5 GHz, meant to leave room for extraction, were not reached. Four attempts on these two rows are recorded in `doc/failures.rst`. At tt the transimpedance splits as 331 Ω for the input stage, whose M1 takes 0.90 of the input current (`make report`, schematic), 1.12 for the post-amplifier and 1.73 for the buffer (ac bench, extracted core). The low range sits 7.5 dB below the high range at tt.
+zt_high and bw_high meet the specification's limits with almost no margin (0.33 dB at ff_cold and 0.13 % at ss_hot), and the schematic targets of 54.5 dBΩ and 5.5 GHz, meant to leave room for extraction, were not reached. Four attempts on these two rows are recorded in `doc/failures.rst`. At tt the transimpedance splits as 331 Ω for the input stage, whose M1 takes 0.90 of the input current (`make report`, schematic), 1.12 for the post-amplifier and 1.73 for the buffer (ac bench, extracted core). The low range sits 7.5 dB below the high range at tt.
 
-The core layout (`layout/core.tcl`, picture in `doc/core_layout.png`) passes the kit's DRC with no error and matches its schematic in LVS, and `signoff run signoff/core.toml` ends SIGNOFF PASS, with the planted M1 unit slip (`tests/faults/core_m1_finger_swapped.patch`) failing LVS as it must. It covers 7652.9 µm² (core.area_um2 from that run), about 53 µm by 143 µm, most of it the 2 pF replica low-pass capacitor, the long rsil resistors and the post-amplifier tails. The sign-off extracts capacitance only. Extraction lowers the core's own bandwidth (core_ac) from 5.85 GHz on its schematic to 5.30 GHz at ss_hot (`signoff sim signoff/core.toml core_ac --corner ss_hot`, with and without `--schematic`). With via, contact and wire resistance extracted as well (`parasitics = "rc"` in a scratch copy of `signoff/core.toml`), the same bench gives 4.57 GHz at ss_hot, below the 5.0 GHz of core_bw_high, so the capacitance-only figures are optimistic and the gap stands in `signoff/pending` (see `doc/failures.rst`).
+The core layout (`layout/core.tcl`, picture in `doc/core_layout.png`) passes the kit's DRC with no error and matches its schematic in LVS, and `signoff run signoff/core.toml` ends SIGNOFF PASS, with the planted M1 unit slip (`tests/faults/core_m1_finger_swapped.patch`) failing LVS as it must. It covers 7652.9 µm² (core.area_um2 from that run), about 53 µm by 143 µm, most of it the 2 pF replica low-pass capacitor, the long rsil resistors and the post-amplifier tails. The sign-off extracts capacitance only. Extraction lowers the core's own bandwidth (core_ac) from 5.85 GHz on its schematic to 5.30 GHz at ss_hot (`signoff sim signoff/core.toml core_ac --corner ss_hot`, with and without `--schematic`). With via, contact and wire resistance extracted as well (`parasitics = "rc"` in scratch copies of both configurations), the same bench gives 4.54 GHz at ss_hot and the channel's bw_high 4.31 GHz, below the 5.0 GHz of both rows, while zt_high holds with 54.8 dBΩ at ff_cold. The capacitance-only figures are therefore optimistic. Three attempts on the gap are recorded in `doc/failures.rst`, and it stands in `signoff/pending`.
 
-`.ci/run` on a fresh clone ends SIGNOFF PASS for both configurations. For `signoff/arcrx.toml` every row is met, the stretch row dr included, and both circuit faults are caught. For `signoff/core.toml` DRC, LVS and core_bw_high pass and the layout fault is caught. It took 261 s of wall-clock time on this machine.
+`.ci/run` on a fresh clone ends SIGNOFF PASS for both configurations. For `signoff/arcrx.toml` every row is met, the stretch row dr included, and both circuit faults are caught. For `signoff/core.toml` DRC, LVS and core_bw_high pass and the layout fault is caught. It took 14 min 10 s of wall-clock time on this machine.
+
+The offset figure moved from 2.77 mV to 1.98 mV with the present core. The change added wiring and a capacitor, which set no DC level, so the move is taken to come from the extraction's new device numbering, under which the fixed seeds draw the mismatch in another order. This was not traced further.
+
+`make crossed` runs every bench once at seven corners that cross the locked ones inside the specification's ranges of supply and temperature (`doc/crossed.rst`). Every row holds there except zt_high at ss process, 0 °C and 1.08 V with best-case passives, which reads 51.7 dBΩ, because the transimpedance follows R1 while the gain after the input stage is held by the constant-gm bias. That case stands in `signoff/pending` (design review R29).
 
 The planted faults are the DC loop's integrator inputs swapped (caught by loop_pm), one finger of the interdigitated M1 pair wired to the other path in the core layout (caught by LVS), and the buffer tail drawn at half its width, which the model at tt catches because its high-range transimpedance falls to 52.6 dBΩ (`make model-check` on a patched copy, tt).
 
