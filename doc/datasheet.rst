@@ -192,7 +192,7 @@ The stretch goal of 28 dB is met with 5.3 dB to spare at the worst corner. In op
 Long records
 ------------
 
-``make records`` runs the model of each corner (from the same ``make datasheet`` run) through a whole PRBS15 period and a 131072-bit PRBS31 segment at 10 Gb/s with 25 ps edges, 50 µA pp in the high range and 1 mA pp in the low range, with its compression and with a seeded Gaussian input noise of the model's own density (``arcrx/records.py``, seed 1). The bathtub is computed from the noise-free record and the output noise, so its tail below 1e-12 comes from analysis and not from counted errors. Every record was received without a bit error, with and without noise. The PRBS31 figures follow. The PRBS15 eyes lie within 1.5 points of them without noise and up to 6.5 points above them with noise, because the shorter record reaches less deep into the noise's tails.
+``make records`` runs the model of each corner (from the same ``make datasheet`` run) through a whole PRBS15 period and a 131072-bit PRBS31 segment at 10 Gb/s with 25 ps edges, 50 µA pp in the high range and 1 mA pp in the low range, with its compression and with a seeded Gaussian input noise of the model's own density (``arcrx/records.py``, seed 1). The bathtub is computed from the noise-free record and the output noise, so its tail below 1e-12 comes from analysis and not from counted errors. Every record was received without a bit error, with and without noise. The PRBS31 figures follow. The PRBS15 eyes lie within 1.5 points of them without noise. With noise they lie up to 6.5 points above them, because the shorter record reaches less deep into the noise's tails, except in the low range at ff_cold, where the PRBS15 eye with noise is 6.0 points below.
 
 .. list-table:: Long records, PRBS31 (``make records``, model)
    :header-rows: 1
