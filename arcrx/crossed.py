@@ -3,8 +3,8 @@
 import shutil
 import sys
 
-from arcrx.datasheet import (ROOT, limit_text, load_config, number, printed_figures, read_limits, rst_table, run_logged,
-                             unit_of, worst)
+from arcrx.datasheet import (ROOT, figure_in, limit_text, load_config, number, read_limits, rst_table, run_logged, unit_of,
+                             worst)
 from arcrx.measure import MeasureError
 
 CONFIG = "benches/crossed.toml"
@@ -56,13 +56,6 @@ def run(benches):
             print(f"== {bench}: signoff sim ended with status {status}; see {RUNS}/{bench}.log")
 
 
-def value_at(bench, corner, name):
-    values = printed_figures(run_folder(bench, corner)).get(name)
-    if not values:
-        raise MeasureError(f"{run_folder(bench, corner)} has no figure {name}")
-    return values
-
-
 def outside(value, row):
     return ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
 
@@ -75,7 +68,7 @@ def row_cells(row, crossed):
     cells = [row["name"], limit, unit_of(row)]
     missed = []
     for corner in crossed:
-        values = value_at(bench, corner, name)
+        values = figure_in(run_folder(bench, corner), name)
         value = worst(values, row)
         if not row.get("corners") and outside(value, row):
             cells.append(f"**{number(value)}**")

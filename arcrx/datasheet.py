@@ -135,12 +135,15 @@ def printed_figures(folder):
     return found
 
 
-def figure_values(bench, corner, name, sample=None):
-    folder = run_folder(bench, corner, sample)
+def figure_in(folder, name):
     values = printed_figures(folder).get(name)
     if not values:
         raise MeasureError(f"{folder} has no figure {name}")
     return values
+
+
+def figure_values(bench, corner, name, sample=None):
+    return figure_in(run_folder(bench, corner, sample), name)
 
 
 def sample_count(bench, corner):
