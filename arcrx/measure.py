@@ -81,6 +81,23 @@ def db(value):
     return 20 * math.log10(abs(value))
 
 
+def worst_ratio(frequency, ratio, band):
+    """(largest |ratio| from band[0] to band[1] in dB, the frequency where it occurs)."""
+    low, high = band
+    if not low <= high:
+        raise MeasureError("the band's edges are in the wrong order")
+    edges = [magnitude_at(frequency, ratio, edge) for edge in band]
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(ratio))
+    inside = (frequency > low) & (frequency < high)
+    points = np.concatenate([[low], frequency[inside], [high]])
+    levels = np.concatenate([[edges[0]], magnitude[inside], [edges[1]]])
+    if np.any(levels <= 0):
+        raise MeasureError("the ratio is zero inside the band, so it has no level in dB")
+    k = int(np.argmax(levels))
+    return db(levels[k]), float(points[k])
+
+
 # noise
 
 def band_noise(frequency, density, low=100e6, high=5e9):

@@ -15,6 +15,7 @@ from arcrx import measure, patterns
 from arcrx.measure import MeasureError
 
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
+RIPPLE_BAND = (1e6, 5e9)
 
 
 def complex_columns(path, count):
@@ -127,7 +128,18 @@ def startup(folder):
     return {"settle_us": settle * 1e6}
 
 
-BENCHES = {"ac": ac, "core_ac": core_ac, "noise": noise, "compression": compression, "prbs": prbs, "loop": loop, "startup": startup}
+def psrr(folder):
+    frequency, (high, low) = complex_columns(folder / "psrr.dat", 2)
+    figures = {}
+    for name, ratio in (("high", high), ("low", low)):
+        level, at = measure.worst_ratio(frequency, ratio, RIPPLE_BAND)
+        figures[f"out_per_ripple_{name}_db"] = level
+        figures[f"out_per_ripple_{name}_mhz"] = at / 1e6
+    figures["psrr_db"] = max(figures["out_per_ripple_high_db"], figures["out_per_ripple_low_db"])
+    return figures
+
+
+BENCHES = {"ac": ac, "core_ac": core_ac, "noise": noise, "compression": compression, "prbs": prbs, "loop": loop, "startup": startup, "psrr": psrr}
 
 
 def main(arguments):

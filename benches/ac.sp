@@ -12,20 +12,20 @@ vlow low 0 {vdd}
 xhigh pattern outp_high outn_high 0 vdd vload lane acmag=1
 xlow pattern outp_low outn_low low vdd vload lane acmag=1
 
-* replica path, lit through the replica input; its response is read ahead of the replica low-pass
-xpdrh ref_high pattern photodiode acmag=1
-xdrh sig_high dummy_photodiode
+* replica path, lit through the replica input by a photodiode of as many copies as the replica
+xpdrh ref_high pattern photodiode acmag=1 m=3
+xdrh sig_high pattern photodiode
 xrhigh sig_high ref_high routp_high routn_high routp_high routn_high 0 vdd lane_open
-xpdrl ref_low pattern photodiode acmag=1
-xdrl sig_low dummy_photodiode
+xpdrl ref_low pattern photodiode acmag=1 m=3
+xdrl sig_low pattern photodiode
 xrlow sig_low ref_low routp_low routn_low routp_low routn_low low vdd lane_open
 
 .control
 ac dec 40 1e6 60e9
 let zt_high = v(outp_high) - v(outn_high)
 let zt_low = v(outp_low) - v(outn_low)
-let zt_replica_high = v(xrhigh.xcore.fcg_rep)
-let zt_replica_low = v(xrlow.xcore.fcg_rep)
+let zt_replica_high = v(xrhigh.xcore.fcg_ref)
+let zt_replica_low = v(xrlow.xcore.fcg_ref)
 let i_in = (v(xhigh.xpd.node) - v(xhigh.in)) / 50
 let fcg_high = v(xhigh.xdut.xcore.fcg_out)
 let fcg_diff = v(xhigh.xdut.xcore.fcg_out) - v(xhigh.xdut.xcore.fcg_ref)

@@ -1,7 +1,5 @@
 * arcrx netlists and the parts that every bench shares
 
-.include ../build/netlist/fcg.spice
-.include ../build/netlist/postamp.spice
 .include ../build/netlist/buffer.spice
 .include ../build/netlist/dcloop.spice
 .include ../build/netlist/bias.spice

@@ -53,12 +53,12 @@ T {sets v(in) through the replica} 640 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=M8 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 780 -300 0 0 {name=l32 lab=pref}
-C {lab_pin.sym} 820 -270 0 0 {name=l33 lab=sink_ref}
+C {lab_pin.sym} 820 -270 0 0 {name=l33 lab=sink_diode}
 C {lab_pin.sym} 820 -300 0 0 {name=l34 lab=vdd}
-T {20 ua into sink_ref} 840 -350 0 0 0.2 0.2 {}
+T {20 ua into the sink diode} 840 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M9 l=0.7u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 270 0 0 {name=l35 lab=sink_ref}
-C {lab_pin.sym} 780 300 0 0 {name=l36 lab=sink_ref}
+C {lab_pin.sym} 820 270 0 0 {name=l35 lab=sink_diode}
+C {lab_pin.sym} 780 300 0 0 {name=l36 lab=sink_diode}
 C {lab_pin.sym} 820 330 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 820 300 0 0 {name=l38 lab=vss}
 T {one finger of fcg m5} 840 250 0 0 0.2 0.2 {}
@@ -176,6 +176,16 @@ C {lab_pin.sym} 2980 -300 0 0 {name=l122 lab=ctat_p}
 C {lab_pin.sym} 3020 -270 0 0 {name=l123 lab=nb_buf}
 C {lab_pin.sym} 3020 -300 0 0 {name=l124 lab=vdd}
 T {six units into nb_buf} 3040 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=M27 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 470 0 0 {name=l125 lab=sink_diode}
+C {lab_pin.sym} 980 500 0 0 {name=l126 lab=vb}
+C {lab_pin.sym} 1020 530 0 0 {name=l127 lab=sink_ref}
+C {lab_pin.sym} 1020 500 0 0 {name=l128 lab=vss}
+T {long nmos on vb, no dc current; a pmos on vss is off at 0.37 v} 1040 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 560 0 0 {name=C2 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 530 0 0 {name=l129 lab=sink_ref}
+C {lab_pin.sym} 1200 590 0 0 {name=l130 lab=vss}
+T {2 pf, keeps vdd off the replica sink above 1 mhz as ctrl} 1240 510 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=l85 lab=iref}
 C {opin.sym} -400 -260 0 0 {name=l86 lab=vb}
 C {opin.sym} -400 -220 0 0 {name=l87 lab=sink_ref}

@@ -13,43 +13,19 @@ C {lab_pin.sym} -100 30 0 0 {name=l5 lab=low_range}
 C {lab_pin.sym} 0 -90 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 0 90 0 0 {name=l7 lab=vss}
 T {signal fcg, dc sink from the loop} -80 130 0 0 0.2 0.2 {}
-C {fcg.sym} 0 300 0 0 {name=xrep}
+C {fcg.sym} 0 300 0 0 {name=xrep m=3}
 C {lab_pin.sym} -100 270 0 0 {name=l8 lab=ref_in}
-C {lab_pin.sym} 100 270 0 1 {name=l9 lab=fcg_rep}
+C {lab_pin.sym} 100 270 0 1 {name=l9 lab=fcg_ref}
 C {lab_pin.sym} -100 290 0 0 {name=l10 lab=sink_ref}
 C {lab_pin.sym} -100 310 0 0 {name=l11 lab=vb}
 C {lab_pin.sym} -100 330 0 0 {name=l12 lab=low_range}
 C {lab_pin.sym} 0 210 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 0 390 0 0 {name=l14 lab=vss}
-T {replica fcg, fixed standing sink} -80 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 300 300 0 0 {name=Rf_1 w=0.5e-6 l=29.6667u model=rsil body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 270 0 0 {name=l26 lab=fcg_rep}
-C {lab_pin.sym} 300 330 0 0 {name=l27 lab=rf_1}
-C {sg13g2_pr/rsil.sym} 380 300 0 0 {name=Rf_2 w=0.5e-6 l=29.6667u model=rsil body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 380 270 0 0 {name=l28 lab=rf_1}
-C {lab_pin.sym} 380 330 0 0 {name=l29 lab=rf_2}
-C {sg13g2_pr/rsil.sym} 460 300 0 0 {name=Rf_3 w=0.5e-6 l=29.6667u model=rsil body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 460 270 0 0 {name=l30 lab=rf_2}
-C {lab_pin.sym} 460 330 0 0 {name=l31 lab=rf_3}
-C {sg13g2_pr/rsil.sym} 540 300 0 0 {name=Rf_4 w=0.5e-6 l=29.6667u model=rsil body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 540 270 0 0 {name=l32 lab=rf_3}
-C {lab_pin.sym} 540 330 0 0 {name=l33 lab=rf_4}
-C {sg13g2_pr/rsil.sym} 620 300 0 0 {name=Rf_5 w=0.5e-6 l=29.6667u model=rsil body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 620 270 0 0 {name=l34 lab=rf_4}
-C {lab_pin.sym} 620 330 0 0 {name=l35 lab=rf_5}
-C {sg13g2_pr/rsil.sym} 700 300 0 0 {name=Rf_6 w=0.5e-6 l=29.6667u model=rsil body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 270 0 0 {name=l36 lab=rf_5}
-C {lab_pin.sym} 700 330 0 0 {name=l37 lab=fcg_ref}
-T {six pieces as drawn} 780 290 0 0 0.2 0.2 {}
-T {2.5 k, replica low-pass near 30 MHz} 220 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 300 0 0 {name=Cf model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 270 0 0 {name=l17 lab=fcg_ref}
-C {lab_pin.sym} 420 330 0 0 {name=l18 lab=vdd}
-T {2 pf to vdd, tracks r1} 340 430 0 0 0.2 0.2 {}
+T {replica fcg, three copies for a third of the noise power, fixed standing sink} -80 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 360 0 0 {name=Crep model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 100 330 0 0 {name=l45 lab=fcg_rep}
+C {lab_pin.sym} 100 330 0 0 {name=l45 lab=fcg_ref}
 C {lab_pin.sym} 100 390 0 0 {name=l46 lab=vss}
-T {30 fF in place of the post-amplifier input on fcg_out, damps the replica booster} 0 440 0 0 0.2 0.2 {}
+T {30 fF, the post-amplifier input that the other two copies lack, set by psrr} 0 440 0 0 0.2 0.2 {}
 C {postamp.sym} 700 0 0 0 {name=xpa}
 C {lab_pin.sym} 600 -20 0 0 {name=l19 lab=fcg_out}
 C {lab_pin.sym} 600 0 0 0 {name=l20 lab=fcg_ref}

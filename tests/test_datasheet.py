@@ -46,53 +46,23 @@ def test_high_pass_corner_needs_the_sweep_to_reach_it():
         datasheet.high_pass_corner(frequency, band_pass(frequency, 50e3, 5e9))
 
 
-# worst ratio in a band
-
-def test_flat_ratio_is_its_own_level_with_its_sign():
-    frequency = np.geomspace(1e3, 60e9, 200)
-    level, _ = datasheet.worst_ratio(frequency, np.full(200, 0.1 + 0j))
-    assert level == pytest.approx(-20, abs=0.01)
-    level, _ = datasheet.worst_ratio(frequency, np.full(200, 10 + 0j))
-    assert level == pytest.approx(20, abs=0.01)
-
-
-def test_worst_ratio_finds_a_resonance():
-    frequency = np.geomspace(1e3, 60e9, 2001)
-    s = 1j * frequency / 3e9
-    level, at = datasheet.worst_ratio(frequency, 0.1 / (s * s + 0.05 * s + 1))
-    assert level == pytest.approx(6.0, abs=0.1)
-    assert at == pytest.approx(3e9, rel=0.01)
-
-
-@pytest.mark.parametrize("rising", [True, False])
-def test_worst_ratio_stays_inside_the_band(rising):
-    frequency = np.geomspace(1e3, 60e9, 401)
-    ratio = 1e-3 * (frequency / 1e6 if rising else 1e6 / frequency)
-    level, at = datasheet.worst_ratio(frequency, ratio)
-    assert at == pytest.approx(10e9 if rising else 1e6, rel=1e-6)
-    assert level == pytest.approx(20 if rising else -60, abs=0.05)
-
-
 def test_bench_figures_from_files(tmp_path):
     frequency = np.geomspace(1e3, 60e9, 313)
     write_complex(tmp_path / "response.dat", frequency, [band_pass(frequency, 150e3, 7e9, 700), band_pass(frequency, 60e3, 8e9, 260)])
     figures = datasheet.response_figures(tmp_path)
     assert figures["hp_corner_high_khz"] == pytest.approx(150, rel=0.01)
     assert figures["hp_corner_low_khz"] == pytest.approx(60, rel=0.01)
-    write_complex(tmp_path / "psrr.dat", frequency, [np.full(313, 0.5 + 0j), np.full(313, -0.05 + 0j)])
-    figures = datasheet.psrr_figures(tmp_path)
-    assert figures["out_per_ripple_high_db"] == pytest.approx(-6.02, abs=0.01)
-    assert figures["out_per_ripple_low_db"] == pytest.approx(-26.02, abs=0.01)
 
 
 def test_garbled_or_missing_bench_file_fails(tmp_path):
-    shutil.copy(CASES / "psrr_garbled.dat", tmp_path / "psrr.dat")
+    shutil.copy(CASES / "psrr_garbled.dat", tmp_path / "response.dat")
     with pytest.raises(MeasureError, match="not a row of numbers"):
-        datasheet.psrr_figures(tmp_path)
+        datasheet.response_figures(tmp_path)
+    assert datasheet.main(["post", "response", str(tmp_path)]) == 1
+    assert datasheet.main(["post", "response", str(tmp_path / "absent")]) == 2
+    (tmp_path / "response.dat").unlink()
     with pytest.raises(MeasureError, match="does not exist"):
         datasheet.response_figures(tmp_path)
-    assert datasheet.main(["post", "psrr", str(tmp_path)]) == 1
-    assert datasheet.main(["post", "psrr", str(tmp_path / "absent")]) == 2
 
 
 # run folders

@@ -8,6 +8,7 @@ from arcrx import measure
 from arcrx.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
+BAND = (1e6, 10e9)
 
 
 def nrz(bits, period, rise, low, high, step=1e-12, lead=4):
@@ -289,3 +290,30 @@ def test_garbled_file_fails():
 def test_truncated_file_fails():
     with pytest.raises(MeasureError):
         measure.read_table(CASES / "wrdata_truncated.dat", 3)
+
+
+# worst ratio in a band
+
+def test_flat_ratio_is_its_own_level_with_its_sign():
+    frequency = np.geomspace(1e3, 60e9, 200)
+    level, _ = measure.worst_ratio(frequency, np.full(200, 0.1 + 0j), BAND)
+    assert level == pytest.approx(-20, abs=0.01)
+    level, _ = measure.worst_ratio(frequency, np.full(200, 10 + 0j), BAND)
+    assert level == pytest.approx(20, abs=0.01)
+
+
+def test_worst_ratio_finds_a_resonance():
+    frequency = np.geomspace(1e3, 60e9, 2001)
+    s = 1j * frequency / 3e9
+    level, at = measure.worst_ratio(frequency, 0.1 / (s * s + 0.05 * s + 1), BAND)
+    assert level == pytest.approx(6.0, abs=0.1)
+    assert at == pytest.approx(3e9, rel=0.01)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_worst_ratio_stays_inside_the_band(rising):
+    frequency = np.geomspace(1e3, 60e9, 401)
+    ratio = 1e-3 * (frequency / 1e6 if rising else 1e6 / frequency)
+    level, at = measure.worst_ratio(frequency, ratio, BAND)
+    assert at == pytest.approx(10e9 if rising else 1e6, rel=1e-6)
+    assert level == pytest.approx(20 if rising else -60, abs=0.05)

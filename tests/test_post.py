@@ -102,3 +102,32 @@ def test_no_run_folder_is_refused(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     monkeypatch.chdir(tmp_path)
     assert post.main(["ac"]) == 2
+
+
+@pytest.mark.parametrize("worse", ["high", "low"])
+def test_psrr_is_the_worse_range(tmp_path, worse):
+    frequency = np.geomspace(1e3, 60e9, 313)
+    loud, quiet = np.full(313, 0.5 + 0j), np.full(313, -0.05 + 0j)
+    write_complex(tmp_path / "psrr.dat", frequency, [loud, quiet] if worse == "high" else [quiet, loud])
+    figures = post.psrr(tmp_path)
+    assert figures["psrr_db"] == pytest.approx(-6.02, abs=0.01)
+    assert figures[f"out_per_ripple_{worse}_db"] == pytest.approx(-6.02, abs=0.01)
+    assert min(figures["out_per_ripple_high_db"], figures["out_per_ripple_low_db"]) == pytest.approx(-26.02, abs=0.01)
+
+
+def test_psrr_ignores_a_resonance_above_5_ghz(tmp_path):
+    frequency = np.geomspace(1e3, 60e9, 2001)
+    s = 1j * frequency / 8e9
+    resonant = 0.1 / (s * s + 0.05 * s + 1)
+    write_complex(tmp_path / "psrr.dat", frequency, [resonant, 0.01 * resonant])
+    figures = post.psrr(tmp_path)
+    assert figures["out_per_ripple_high_mhz"] == pytest.approx(5000, rel=1e-6)
+    assert figures["psrr_db"] < 0
+
+
+def test_psrr_garbled_record_fails(tmp_path, capsys):
+    (tmp_path / "psrr.dat").write_text((ROOT / "tests" / "cases" / "psrr_garbled.dat").read_text())
+    with pytest.raises(MeasureError, match="not a row of numbers"):
+        post.psrr(tmp_path)
+    assert post.main(["psrr", str(tmp_path)]) == 1
+    assert "not a row of numbers" in capsys.readouterr().err
