@@ -13,10 +13,10 @@ xhigh pattern outp_high outn_high 0 vdd vload lane acmag=1
 xlow pattern outp_low outn_low low vdd vload lane acmag=1
 
 * replica path, lit through the replica input by a photodiode of as many copies as the replica
-xpdrh ref_high pattern photodiode acmag=1 m=3
+xpdrh ref_high pattern photodiode acmag=1 m=4
 xdrh sig_high pattern photodiode
 xrhigh sig_high ref_high routp_high routn_high routp_high routn_high 0 vdd lane_open
-xpdrl ref_low pattern photodiode acmag=1 m=3
+xpdrl ref_low pattern photodiode acmag=1 m=4
 xdrl sig_low pattern photodiode
 xrlow sig_low ref_low routp_low routn_low routp_low routn_low low vdd lane_open
 

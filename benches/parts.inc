@@ -24,10 +24,10 @@ cwirep inp 0 20f
 cwiren inn 0 20f
 .ends
 
-* the dummy photodiode, as arcrx draws it on the replica input: three copies, as the replica
+* the dummy photodiode, as arcrx draws it on the replica input: four copies, as the replica
 .subckt dummy_photodiode pad
-xrd pad node sub! rsil w=2e-6 l=13.07e-6 m=3 b=0
-xcd node 0 cap_cmim w=10e-6 l=10e-6 m=3
+xrd pad node sub! rsil w=2e-6 l=13.07e-6 m=4 b=0
+xcd node 0 cap_cmim w=10e-6 l=10e-6 m=4
 .ends
 
 * one channel with its photodiode and load; the load has its own supply so that power is the channel's

@@ -40,14 +40,14 @@ C {lab_pin.sym} 100 420 0 1 {name=l29 lab=nb_pa}
 C {lab_pin.sym} 100 440 0 1 {name=l30 lab=nb_buf}
 C {lab_pin.sym} 0 300 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 0 500 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/rsil.sym} -300 300 0 0 {name=Rd w=2e-6 l=13.07e-6 model=rsil body=sub! spiceprefix=X b=0 m=3}
+C {sg13g2_pr/rsil.sym} -300 300 0 0 {name=Rd w=2e-6 l=13.07e-6 model=rsil body=sub! spiceprefix=X b=0 m=4}
 C {lab_pin.sym} -300 270 0 0 {name=l33 lab=ref_in}
 C {lab_pin.sym} -300 330 0 0 {name=l34 lab=dummy}
-T {50 ohm a copy, as the photodiode series r, three as the replica} -380 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -300 420 0 0 {name=Cd model=cap_cmim w=10e-6 l=10e-6 m=3 spiceprefix=X}
+T {50 ohm a copy, as the photodiode series r, four as the replica} -380 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -300 420 0 0 {name=Cd model=cap_cmim w=10e-6 l=10e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} -300 390 0 0 {name=l35 lab=dummy}
 C {lab_pin.sym} -300 450 0 0 {name=l36 lab=vss}
-T {150 ff a copy, as the photodiode, three as the replica} -380 550 0 0 0.2 0.2 {}
+T {150 ff a copy, as the photodiode, four as the replica} -380 550 0 0 0.2 0.2 {}
 C {capa.sym} 800 300 0 0 {name=Cw0 m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 800 270 0 0 {name=l37 lab=outp}
 C {lab_pin.sym} 800 330 0 0 {name=l38 lab=vss}

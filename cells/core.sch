@@ -13,7 +13,7 @@ C {lab_pin.sym} -100 30 0 0 {name=l5 lab=low_range}
 C {lab_pin.sym} 0 -90 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 0 90 0 0 {name=l7 lab=vss}
 T {signal fcg, dc sink from the loop} -80 130 0 0 0.2 0.2 {}
-C {fcg.sym} 0 300 0 0 {name=xrep m=3}
+C {fcg.sym} 0 300 0 0 {name=xrep m=4}
 C {lab_pin.sym} -100 270 0 0 {name=l8 lab=ref_in}
 C {lab_pin.sym} 100 270 0 1 {name=l9 lab=fcg_ref}
 C {lab_pin.sym} -100 290 0 0 {name=l10 lab=sink_ref}
@@ -21,11 +21,11 @@ C {lab_pin.sym} -100 310 0 0 {name=l11 lab=vb}
 C {lab_pin.sym} -100 330 0 0 {name=l12 lab=low_range}
 C {lab_pin.sym} 0 210 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 0 390 0 0 {name=l14 lab=vss}
-T {replica fcg, three copies for a third of the noise power, fixed standing sink} -80 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 360 0 0 {name=Crep model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+T {replica fcg, four copies for a quarter of the noise power, fixed standing sink} -80 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 360 0 0 {name=Crep model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 330 0 0 {name=l45 lab=fcg_ref}
 C {lab_pin.sym} 100 390 0 0 {name=l46 lab=vss}
-T {30 fF, the post-amplifier input that the other two copies lack, set by psrr} 0 440 0 0 0.2 0.2 {}
+T {45 fF, 15 fF a copy for the post-amplifier input that three copies lack, set by psrr} 0 440 0 0 0.2 0.2 {}
 C {postamp.sym} 700 0 0 0 {name=xpa}
 C {lab_pin.sym} 600 -20 0 0 {name=l19 lab=fcg_out}
 C {lab_pin.sym} 600 0 0 0 {name=l20 lab=fcg_ref}

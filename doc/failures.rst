@@ -330,8 +330,8 @@ A hard current limit on the front stage fitted the low range's static sweep 4 to
 Supply-matched replica
 ----------------------
 
-The replica FCG is now three copies of fcg in parallel (``m=3`` on xrep) with no low-pass, so fcg_ref follows vdd as fcg_out does. The first netlist with the multiplier stopped ngspice at every bench with "Mismatch: 0 formal but 1 actual params" on xsig and xrep. The sign-off already supplies fcg and postamp inside the core's netlist, while ``benches/channel.inc`` included both once more, and with a subcircuit defined twice ngspice refuses the multiplier on its instances (the same deck with one definition of each ran). The two includes were removed from ``channel.inc``.
+The replica FCG is now four copies of fcg in parallel (``m=4`` on xrep) with no low-pass, so fcg_ref follows vdd as fcg_out does. The first netlist with the multiplier stopped ngspice at every bench with "Mismatch: 0 formal but 1 actual params" on xsig and xrep. The sign-off already supplies fcg and postamp inside the core's netlist, while ``benches/channel.inc`` included both once more, and with a subcircuit defined twice ngspice refuses the multiplier on its instances (the same deck with one definition of each ran). The two includes were removed from ``channel.inc``.
 
-The replica's extra load was first scaled with the old stand-in, 30 fF for each of the two extra copies (60 fF). The psrr bench then gave −11.4 dB at tt near 4.8 GHz in the high range (schematic, before the filter of sink_ref below). With that load at 0, 15, 20, 25, 30, 35, 40, 90 and 120 fF in the same run's netlist, the worst level from 1 MHz to 5 GHz was −11.4, −17.5, −20.8, −25.2, −25.9, −24.1, −20.1, −6.2 and −3.2 dB, and at 30 fF it was set by the 1 MHz plateau rather than by the peak near 5 GHz. Against a ripple on vdd the post-amplifier's input therefore weighs about 15 fF a copy, and Crep stays at 30 fF in all.
+With three copies, the replica's extra load was first scaled with the old stand-in, 30 fF for each of the two extra copies (60 fF). The psrr bench then gave −11.4 dB at tt near 4.8 GHz in the high range (schematic, before the filter of sink_ref below). With that load at 0, 15, 20, 25, 30, 35, 40, 90 and 120 fF in the same run's netlist, the worst level from 1 MHz to 5 GHz was −11.4, −17.5, −20.8, −25.2, −25.9, −24.1, −20.1, −6.2 and −3.2 dB, and at 30 fF it was set by the 1 MHz plateau rather than by the peak near 5 GHz. Against a ripple on vdd the post-amplifier's input therefore weighs about 15 fF a copy, and Crep is 15 fF for each copy beyond the first, 45 fF with four copies.
 
 The filter for sink_ref was first a long PMOS with its gate on vss, as the filter of vb. sink_ref sits at 0.32 to 0.42 V over the corners, so that device was off. The operating point still settled through leakage, 6 to 22 mV away from the diode, but the startup bench never settled at any corner, because the supply current at the end of the ramp was 4.5 % off the operating point (10.64 against 11.15 mA at tt). The device is now an NMOS, 0.5 µm by 10 µm with its gate on vb, which conducts at every corner and carries no DC current.
