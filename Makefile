@@ -1,5 +1,5 @@
 CELLS := fcg postamp buffer dcloop bias core arcrx
-BENCHES := ac noise dc compression prbs loop startup
+BENCHES := ac noise dc compression prbs loop startup psrr
 CORNERS := tt ss_hot ss_cold ff_cold
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
