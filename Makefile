@@ -6,7 +6,7 @@ PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist layout plot benches report model model-check records datasheet crossed test check clean
+.PHONY: all netlist layout plot benches report model model-check records datasheet crossed rc test check clean
 .DELETE_ON_ERROR:
 
 all: netlist layout benches
@@ -29,7 +29,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/core.gds
 
-build/layout/core.gds: layout/core.tcl
+build/layout/core.gds: layout/core.tcl layout/primitives.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl >build/layout/core.log 2>&1
@@ -83,6 +83,10 @@ datasheet: netlist layout
 crossed: netlist layout
 	$(PYTHON) -m arcrx.crossed run
 	$(PYTHON) -m arcrx.crossed table
+
+# core_ac and the channel's ac at tt, ss_hot and ff_cold with the core's resistance extracted, outside the sign-off
+rc: netlist layout
+	$(PYTHON) -m arcrx.rc
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -326,3 +326,17 @@ Each block's own noise was first referred to the photocurrent through the gain a
 The ratio of fcg_out to the input pin has a deep notch between 13 and 21 GHz, for which the model has no term. Fitted evenly up to 20 GHz, the front stage left an rms error of 0.10 to 0.12 at ss_hot and ss_cold. Every ac fit is now weighted by the channel's own output, which is 40 dB down or more at the notch, and the two front ratios are refined together, because fitted in turn they left up to 1 dB of error in the front response near the bandwidth.
 
 A hard current limit on the front stage fitted the low range's static sweep 4 to 6 % worse than a soft one and put the model's p1db_low up to a third above the compression bench. The front limit now has a fitted knee, so in the low range its limit is a shape parameter and not M1's bias current.
+
+Wide straps for the input node and the vss return
+-------------------------------------------------
+
+The input node and the vss return were then put on wider paths, judged with ``make rc`` (extracted core with resistance, ``core_ac`` and the channel's ``ac``, the rc bandwidth moved to the capacitance-only transimpedance). The kept changes are the in and ref_in trunks at 1.2 µm from the M2 straps up to the M1 straps and the ports with three columns of Via3 at each strap, wide Metal3 straps for the replica's sources as for the signal's, vss from the M3 row to both trunks on 1.25 µm straps with three Via3 cuts, and a wide strap that joins the two vss trunks below the block. At ss_hot they took the channel's bw_high with resistance from 4.35 GHz to 4.45 GHz and ``core_ac`` from 4.57 GHz to 4.68 GHz, while the capacitance-only bw_high went from 5.007 GHz to 5.005 GHz and ``core_ac`` from 5.300 GHz to 5.297 GHz. Scaling every extracted resistance of in by 1e-3 in the rc netlist of ``core_ac`` (ss_hot) still gives about 0.15 GHz more at equal transimpedance, and of vss about 0.2 GHz more. That rest sits in each source column's own contacts and single Via1 and Via2 (20 to 36 Ω a column on M2 and M3), not in the straps.
+
+Four further steps were dropped, because the capacitance-only bw_high of the channel at ss_hot has only about 5 MHz to spare and each cost more there than it gave with resistance (channel ``ac`` at ss_hot on scratch copies of the layout, capacitance only and with resistance):
+
+* Metal5 over the widened in trunks, with Via4 arrays. It added capacitance on in and gave less than Metal4 alone, 4.675 GHz against 4.683 GHz on ``core_ac`` with resistance.
+* Two stacked pairs of cuts on every source column of M2. They gave 0.014 GHz with resistance and cost 1.2 MHz of the capacitance-only bw_high, as the stacked vias of the first attempt above did.
+* A 0.3 µm Metal2 strap under M3's sources with three Via1 cuts a column. The capacitance-only bw_high fell to 4.99995 GHz, below the limit, because the strap couples to g1 and x across the row.
+* The three Via1 cuts on M3's source columns without that strap. They gave 3 MHz with resistance and cost 2.2 MHz without.
+
+The replica's wide straps at first started over the signal's outer unit of the M1 and M2 rows, which cost 0.2 to 0.6 MHz of the capacitance-only bw_high, so they now start beyond it. Note also that the rc transimpedance reads 0.3 to 0.5 dB above the capacitance-only one at every corner, although the dropped rsil heads alone would lower it. The input stage's gain rises from 450 Ω to 499 Ω at ss_hot with resistance (channel ``ac``), which was not traced further.
