@@ -335,3 +335,17 @@ The replica FCG is now four copies of fcg in parallel (``m=4`` on xrep) with no 
 With three copies, the replica's extra load was first scaled with the old stand-in, 30 fF for each of the two extra copies (60 fF). The psrr bench then gave −11.4 dB at tt near 4.8 GHz in the high range (schematic, before the filter of sink_ref below). With that load at 0, 15, 20, 25, 30, 35, 40, 90 and 120 fF in the same run's netlist, the worst level from 1 MHz to 5 GHz was −11.4, −17.5, −20.8, −25.2, −25.9, −24.1, −20.1, −6.2 and −3.2 dB, and at 30 fF it was set by the 1 MHz plateau rather than by the peak near 5 GHz. Against a ripple on vdd the post-amplifier's input therefore weighs about 15 fF a copy, and Crep is 15 fF for each copy beyond the first, 45 fF with four copies.
 
 The filter for sink_ref was first a long PMOS with its gate on vss, as the filter of vb. sink_ref sits at 0.32 to 0.42 V over the corners, so that device was off. The operating point still settled through leakage, 6 to 22 mV away from the diode, but the startup bench never settled at any corner, because the supply current at the end of the ramp was 4.5 % off the operating point (10.64 against 11.15 mA at tt). The device is now an NMOS, 0.5 µm by 10 µm with its gate on vb, which conducts at every corner and carries no DC current.
+
+Wide straps for the input node and the vss return
+-------------------------------------------------
+
+The input node and the vss return were then put on wider paths, judged with ``make rc`` (extracted core with resistance, ``core_ac`` and the channel's ``ac``, the rc bandwidth moved to the capacitance-only transimpedance). The kept changes are the in and ref_in trunks at 1.2 µm from the M2 straps up to the M1 straps and the ports with three columns of Via3 at each strap, wide Metal3 straps for the replica's sources as for the signal's, vss from the M3 row to both trunks on 1.25 µm straps with three Via3 cuts, and a wide strap that joins the two vss trunks below the block. At ss_hot they took the channel's bw_high with resistance from 4.35 GHz to 4.45 GHz and ``core_ac`` from 4.57 GHz to 4.68 GHz, while the capacitance-only bw_high went from 5.007 GHz to 5.005 GHz and ``core_ac`` from 5.300 GHz to 5.297 GHz. Scaling every extracted resistance of in by 1e-3 in the rc netlist of ``core_ac`` (ss_hot) still gives about 0.15 GHz more at equal transimpedance, and of vss about 0.2 GHz more. That rest sits in each source column's own contacts and single Via1 and Via2 (20 to 36 Ω a column on M2 and M3), not in the straps.
+
+Four further steps were dropped, because the capacitance-only bw_high of the channel at ss_hot has only about 5 MHz to spare and each cost more there than it gave with resistance (channel ``ac`` at ss_hot on scratch copies of the layout, capacitance only and with resistance):
+
+* Metal5 over the widened in trunks, with Via4 arrays. It added capacitance on in and gave less than Metal4 alone, 4.675 GHz against 4.683 GHz on ``core_ac`` with resistance.
+* Two stacked pairs of cuts on every source column of M2. They gave 0.014 GHz with resistance and cost 1.2 MHz of the capacitance-only bw_high, as the stacked vias of the first attempt above did.
+* A 0.3 µm Metal2 strap under M3's sources with three Via1 cuts a column. The capacitance-only bw_high fell to 4.99995 GHz, below the limit, because the strap couples to g1 and x across the row.
+* The three Via1 cuts on M3's source columns without that strap. They gave 3 MHz with resistance and cost 2.2 MHz without.
+
+The replica's wide straps at first started over the signal's outer unit of the M1 and M2 rows, which cost 0.2 to 0.6 MHz of the capacitance-only bw_high, so they now start beyond it. Note also that the rc transimpedance reads 0.3 to 0.5 dB above the capacitance-only one at every corner, although the dropped rsil heads alone would lower it. The input stage's gain rises from 450 Ω to 499 Ω at ss_hot with resistance (channel ``ac``), which was not traced further.
