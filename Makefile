@@ -11,7 +11,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 all: netlist layout benches
 
-netlist: $(NETLISTS) build/netlist/core_lvs.spice
+netlist: $(NETLISTS) build/netlist/core_lvs.spice benches/host.inc
+
+benches/host.inc: arcrx/trim.py
+	$(PYTHON) -m arcrx.trim include >$@
 
 # only the cell's own subcircuit is kept; the cells below it come from their own netlists
 build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)

@@ -43,7 +43,7 @@ def environment():
 
 def write_includes(folder, header, netlist):
     lines = [f".include {header}", f".include {netlist}", f".include {ROOT / 'build/netlist/arcrx.spice'}",
-             f".include {ROOT / 'benches/parts.inc'}",
+             f".include {ROOT / 'benches/parts.inc'}", f".include {ROOT / 'benches/host.inc'}",
              " ".join([".param"] + [f"average_{name}={value:g}" for name, value in AVERAGE.items()])]
     (folder / "model.inc").write_text("\n".join(lines) + "\n")
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from arcrx import measure, patterns
+from arcrx import measure, patterns, trim
 from arcrx.measure import MeasureError
 
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
@@ -78,9 +78,13 @@ def compression(folder, count=8, cycles=3):
     files = sorted(folder.glob("compression_*"), key=amplitude_of)
     if len(files) != count:
         raise MeasureError(f"{count} compression records are needed and {len(files)} were found in {folder}")
+    code = printed(folder, "trim_code")
     inputs, outputs, control = [], [], []
     for path in files:
-        time, (differential, ctrl) = real_columns(path, 2)
+        time, (differential, ctrl, trim1, trim0) = real_columns(path, 4)
+        read = trim.index_of(int(np.median(trim1) > 0.5), int(np.median(trim0) > 0.5))
+        if read != code:
+            raise MeasureError(f"{path.name} ran on trim code {read} while the host set {code:g}")
         inputs.append(amplitude_of(path))
         outputs.append(measure.fundamental(time, differential, 1e9, cycles))
         control.append(ctrl[-1])

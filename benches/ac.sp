@@ -1,6 +1,7 @@
 arcrx ac: transimpedance, bandwidth and peaking of the signal and replica paths in both ranges
 
 .include channel.inc
+.include host.inc
 
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
@@ -9,16 +10,21 @@ vpattern pattern 0 0
 vlow low 0 {vdd}
 
 * signal path
-xhigh pattern outp_high outn_high 0 vdd vload lane acmag=1
-xlow pattern outp_low outn_low low vdd vload lane acmag=1
+xhigh pattern outp_high outn_high 0 vdd vload trim1 trim0 rmon lane acmag=1
+xlow pattern outp_low outn_low low vdd vload trim1 trim0 rmon_low lane acmag=1
 
 * replica path, lit through the replica input; its response is read ahead of the replica low-pass
 xpdrh ref_high pattern photodiode acmag=1
 xdrh sig_high dummy_photodiode
-xrhigh sig_high ref_high routp_high routn_high routp_high routn_high 0 vdd lane_open
+xrhigh sig_high ref_high routp_high routn_high routp_high routn_high 0 vdd trim1 trim0 rmon_rhigh lane_open
 xpdrl ref_low pattern photodiode acmag=1
 xdrl sig_low dummy_photodiode
-xrlow sig_low ref_low routp_low routn_low routp_low routn_low low vdd lane_open
+xrlow sig_low ref_low routp_low routn_low routp_low routn_low low vdd trim1 trim0 rmon_rlow lane_open
+
+* monitors of the other lanes
+crmon_low rmon_low 0 5f
+crmon_rhigh rmon_rhigh 0 5f
+crmon_rlow rmon_rlow 0 5f
 
 .control
 ac dec 40 1e6 60e9

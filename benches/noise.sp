@@ -1,6 +1,7 @@
 arcrx noise: input-referred current noise, high range, zero photocurrent
 
 .include channel.inc
+.include host.inc
 
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
@@ -11,7 +12,7 @@ iph 0 node dc 0 ac 1
 cpd node 0 150f
 rs node in 50
 cbump in 0 20f
-xdut in outp outn 0 iref vdd 0 arcrx
+xdut in outp outn 0 trim1 trim0 iref rmon vdd 0 arcrx
 iref vdd iref 50u
 xload outp outn vload cml_load
 

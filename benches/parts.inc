@@ -31,28 +31,28 @@ xcd node 0 cap_cmim w=10e-6 l=10e-6 m=1
 .ends
 
 * one channel with its photodiode and load; the load has its own supply so that power is the channel's
-.subckt lane pattern outp outn low_range vdd vload average=0 gain=0 acmag=0
+.subckt lane pattern outp outn low_range vdd vload trim1 trim0 rmon average=0 gain=0 acmag=0
 xpd in pattern photodiode average={average} gain={gain} acmag={acmag}
-xdut in outp outn low_range iref vdd 0 arcrx
+xdut in outp outn low_range trim1 trim0 iref rmon vdd 0 arcrx
 iref vdd iref 50u
 xload outp outn vload cml_load
 .ends
 
 * arcrx as its cells, with both fcg inputs and the loop's sense inputs brought out
-.subckt lane_open sig ref outp outn senp senn low_range vdd
-xcore sig ref pa_p pa_n ctrl sink_ref vb nb_pa low_range vdd 0 core
+.subckt lane_open sig ref outp outn senp senn low_range vdd trim1 trim0 rmon
+xcore sig ref pa_p pa_n ctrl sink_ref vb nb_pa low_range trim1 trim0 rmon vdd 0 core
 xbuf pa_p pa_n outp outn nb_buf vdd 0 buffer
 xloop senp senn ctrl nb_ota vdd 0 dcloop
-xbias iref vb sink_ref nb_ota nb_pa nb_buf vdd 0 bias
+xbias iref vb sink_ref nb_ota nb_pa nb_buf rmon vdd 0 bias
 iref vdd iref 50u
 xload outp outn vdd cml_load
 .ends
 
 * the sense inputs are about 10 kohm against the buffer's 120 ohm, so series injection there reads the return ratio
-.subckt broken pattern outp outn low_range vdd average=0
+.subckt broken pattern outp outn low_range vdd trim1 trim0 rmon average=0
 xpd sig pattern photodiode average={average}
 xdummy ref dummy_photodiode
-xlane sig ref outp outn senp senn low_range vdd lane_open
+xlane sig ref outp outn senp senn low_range vdd trim1 trim0 rmon lane_open
 vinjectp senp outp dc 0 ac 0.5
 vinjectn senn outn dc 0 ac 0.5 180
 .ends

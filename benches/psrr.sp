@@ -1,6 +1,7 @@
 arcrx psrr: differential output per volt of ripple on the channel supply, both ranges, photocurrent quiet
 
 .include channel.inc
+.include host.inc
 
 * the next stage keeps its own quiet supply, and low_range follows the rippled supply as a logic one would
 vdd vdd 0 dc {vdd} ac 1
@@ -8,8 +9,9 @@ vload vload 0 {vdd}
 vsub sub! 0 0
 vpattern pattern 0 0
 
-xhigh pattern outp_high outn_high 0 vdd vload lane
-xlow pattern outp_low outn_low vdd vdd vload lane
+xhigh pattern outp_high outn_high 0 vdd vload trim1 trim0 rmon lane
+xlow pattern outp_low outn_low vdd vdd vload trim1 trim0 rmon_low lane
+crmon_low rmon_low 0 5f
 
 .control
 ac dec 40 1e3 60e9

@@ -1,13 +1,14 @@
 arcrx device report: currents and saturation margins inside the blocks, high range, zero photocurrent
 
 .include channel.inc
+.include host.inc
 
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 vsub sub! 0 0
 
 xpd in 0 photodiode acmag=1
-xdut in outp outn 0 iref vdd 0 arcrx
+xdut in outp outn 0 trim1 trim0 iref rmon vdd 0 arcrx
 iref vdd iref 50u
 xload outp outn vload cml_load
 

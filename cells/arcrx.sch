@@ -14,8 +14,11 @@ C {lab_pin.sym} -100 0 0 0 {name=l6 lab=sink_ref}
 C {lab_pin.sym} -100 20 0 0 {name=l7 lab=vb}
 C {lab_pin.sym} -100 40 0 0 {name=l8 lab=nb_pa}
 C {lab_pin.sym} -100 60 0 0 {name=l9 lab=low_range}
-C {lab_pin.sym} 0 -120 0 0 {name=l10 lab=vdd}
-C {lab_pin.sym} 0 120 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} -100 80 0 0 {name=l235 lab=trim1}
+C {lab_pin.sym} -100 100 0 0 {name=l236 lab=trim0}
+C {lab_pin.sym} 100 -20 0 1 {name=l237 lab=rmon}
+C {lab_pin.sym} 0 -140 0 0 {name=l10 lab=vdd}
+C {lab_pin.sym} 0 140 0 0 {name=l11 lab=vss}
 C {buffer.sym} 400 0 0 0 {name=xbuf}
 C {lab_pin.sym} 300 -20 0 0 {name=l12 lab=pa_p}
 C {lab_pin.sym} 300 0 0 0 {name=l13 lab=pa_n}
@@ -38,6 +41,7 @@ C {lab_pin.sym} 100 380 0 1 {name=l27 lab=sink_ref}
 C {lab_pin.sym} 100 400 0 1 {name=l28 lab=nb_ota}
 C {lab_pin.sym} 100 420 0 1 {name=l29 lab=nb_pa}
 C {lab_pin.sym} 100 440 0 1 {name=l30 lab=nb_buf}
+C {lab_pin.sym} 100 460 0 1 {name=l238 lab=rmon}
 C {lab_pin.sym} 0 300 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 0 500 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/rsil.sym} -300 300 0 0 {name=Rd w=2e-6 l=13.07e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}
@@ -74,3 +78,6 @@ C {opin.sym} -350 -200 0 0 {name=p46 lab=outp}
 C {opin.sym} -350 -160 0 0 {name=p47 lab=outn}
 C {iopin.sym} -350 -80 0 0 {name=p48 lab=vdd}
 C {iopin.sym} -350 -40 0 0 {name=p49 lab=vss}
+C {ipin.sym} -500 -80 0 0 {name=p50 lab=trim1}
+C {ipin.sym} -500 -40 0 0 {name=p51 lab=trim0}
+C {opin.sym} -350 -120 0 0 {name=p52 lab=rmon}

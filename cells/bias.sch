@@ -4,18 +4,18 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1 l=10u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l1 lab=iref}
 C {lab_pin.sym} -20 300 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} 20 330 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l4 lab=vss}
-T {iref input diode} 40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M2 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {iref input diode, 400 um2 for the monitor copy} 40 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M2 l=10u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 270 0 0 {name=l5 lab=pref}
 C {lab_pin.sym} 180 300 0 0 {name=l6 lab=iref}
 C {lab_pin.sym} 220 330 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 220 300 0 0 {name=l8 lab=vss}
-T {50 ua copy to pmos} 240 250 0 0 0.2 0.2 {}
+T {50 ua copy to pmos, as m1} 240 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M3 l=1u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 180 -300 0 0 {name=l10 lab=pref}
@@ -176,6 +176,24 @@ C {lab_pin.sym} 2980 -300 0 0 {name=l122 lab=ctat_p}
 C {lab_pin.sym} 3020 -270 0 0 {name=l123 lab=nb_buf}
 C {lab_pin.sym} 3020 -300 0 0 {name=l124 lab=vdd}
 T {six units into nb_buf} 3040 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 300 0 0 {name=M27 l=10u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 270 0 0 {name=l223 lab=mref}
+C {lab_pin.sym} 3180 300 0 0 {name=l224 lab=iref}
+C {lab_pin.sym} 3220 330 0 0 {name=l225 lab=vss}
+C {lab_pin.sym} 3220 300 0 0 {name=l226 lab=vss}
+T {monitor copy, as m1} 3240 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -300 0 0 {name=M28 l=3u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -330 0 0 {name=l227 lab=vdd}
+C {lab_pin.sym} 3180 -300 0 0 {name=l228 lab=mref}
+C {lab_pin.sym} 3220 -270 0 0 {name=l229 lab=mref}
+C {lab_pin.sym} 3220 -300 0 0 {name=l230 lab=vdd}
+T {monitor diode, 180 um2 for matching, low vsg for m27} 3240 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -300 0 0 {name=M29 l=3u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 -330 0 0 {name=l231 lab=vdd}
+C {lab_pin.sym} 3380 -300 0 0 {name=l232 lab=mref}
+C {lab_pin.sym} 3420 -270 0 0 {name=l233 lab=rmon}
+C {lab_pin.sym} 3420 -300 0 0 {name=l234 lab=vdd}
+T {50 ua into rmon, as m28} 3440 -350 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=l85 lab=iref}
 C {opin.sym} -400 -260 0 0 {name=l86 lab=vb}
 C {opin.sym} -400 -220 0 0 {name=l87 lab=sink_ref}
@@ -184,3 +202,4 @@ C {opin.sym} -400 -140 0 0 {name=l89 lab=nb_pa}
 C {opin.sym} -400 -100 0 0 {name=l90 lab=nb_buf}
 C {iopin.sym} -400 -60 0 0 {name=l91 lab=vdd}
 C {iopin.sym} -400 -20 0 0 {name=l92 lab=vss}
+C {opin.sym} -400 20 0 0 {name=l93 lab=rmon}

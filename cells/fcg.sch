@@ -10,10 +10,6 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=out}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=g1}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=in}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/rsil.sym} 200 0 0 0 {name=R1 w=0.5e-6 l=26e-6 model=rsil body=sub! spiceprefix=X b=0 m=1}
-T {368 ohm, narrow for less cap on out} 240 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 200 30 0 0 {name=l6 lab=out}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M6 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {low range load, 12 um for p1db} 640 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
@@ -89,10 +85,121 @@ C {lab_pin.sym} 220 870 0 0 {name=l41 lab=low_range_b}
 C {lab_pin.sym} 180 900 0 0 {name=l42 lab=low_range}
 C {lab_pin.sym} 220 930 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 220 900 0 0 {name=l44 lab=vss}
+C {sg13g2_pr/rsil.sym} 0 1200 0 0 {name=R1_1 w=0.5e-6 l=11u model=rsil body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1170 0 0 {name=l101 lab=vdd}
+C {lab_pin.sym} 0 1230 0 0 {name=l102 lab=t1}
+T {r1 top, in at code 3 only, zt at ss_cold_bcs} 40 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 80 1200 0 0 {name=R1_2 w=0.5e-6 l=4.4u model=rsil body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 80 1170 0 0 {name=l103 lab=t1}
+C {lab_pin.sym} 80 1230 0 0 {name=l104 lab=t2}
+T {step to code 2} 120 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 160 1200 0 0 {name=R1_3 w=0.5e-6 l=3.6u model=rsil body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 160 1170 0 0 {name=l105 lab=t2}
+C {lab_pin.sym} 160 1230 0 0 {name=l106 lab=t3}
+T {step to code 1} 200 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 240 1200 0 0 {name=R1_4 w=0.5e-6 l=14.7u model=rsil body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 240 1170 0 0 {name=l107 lab=t3}
+C {lab_pin.sym} 240 1230 0 0 {name=l108 lab=out}
+T {r1 bottom, the load at code 0, bw at ss_hot} 280 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MSA l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 0 {name=l109 lab=vdd}
+C {lab_pin.sym} 380 1200 0 0 {name=l110 lab=sw_a}
+C {lab_pin.sym} 420 1230 0 0 {name=l111 lab=t1}
+C {lab_pin.sym} 420 1200 0 0 {name=l112 lab=vdd}
+T {16 um, its off cap sits at a third of the swing} 440 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MSB l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1170 0 0 {name=l113 lab=vdd}
+C {lab_pin.sym} 580 1200 0 0 {name=l114 lab=sw_b}
+C {lab_pin.sym} 620 1230 0 0 {name=l115 lab=t2}
+C {lab_pin.sym} 620 1200 0 0 {name=l116 lab=vdd}
+T {20 um, ron near a tenth of the code 1 load} 640 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MSC l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 0 {name=l117 lab=vdd}
+C {lab_pin.sym} 780 1200 0 0 {name=l118 lab=sw_c}
+C {lab_pin.sym} 820 1230 0 0 {name=l119 lab=t3}
+C {lab_pin.sym} 820 1200 0 0 {name=l120 lab=vdd}
+T {24 um, 6.0 ghz at code 3 against ron at ss_hot} 840 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l121 lab=vdd}
+C {lab_pin.sym} -20 1500 0 0 {name=l122 lab=trim1}
+C {lab_pin.sym} 20 1530 0 0 {name=l123 lab=trim1_b}
+C {lab_pin.sym} 20 1500 0 0 {name=l124 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1670 0 0 {name=l125 lab=trim1_b}
+C {lab_pin.sym} -20 1700 0 0 {name=l126 lab=trim1}
+C {lab_pin.sym} 20 1730 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 20 1700 0 0 {name=l128 lab=vss}
+T {trim1 inverter} 40 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1500 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1470 0 0 {name=l129 lab=vdd}
+C {lab_pin.sym} 180 1500 0 0 {name=l130 lab=trim1_b}
+C {lab_pin.sym} 220 1530 0 0 {name=l131 lab=sw_b}
+C {lab_pin.sym} 220 1500 0 0 {name=l132 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1700 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1670 0 0 {name=l133 lab=sw_b}
+C {lab_pin.sym} 180 1700 0 0 {name=l134 lab=trim1_b}
+C {lab_pin.sym} 220 1730 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 220 1700 0 0 {name=l136 lab=vss}
+T {sw_b is trim1} 240 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1470 0 0 {name=l137 lab=vdd}
+C {lab_pin.sym} 380 1500 0 0 {name=l138 lab=trim1_b}
+C {lab_pin.sym} 420 1530 0 0 {name=l139 lab=nor_a}
+C {lab_pin.sym} 420 1500 0 0 {name=l140 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1600 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 0 {name=l141 lab=nor_a}
+C {lab_pin.sym} 380 1600 0 0 {name=l142 lab=trim0}
+C {lab_pin.sym} 420 1630 0 0 {name=l143 lab=sw_a}
+C {lab_pin.sym} 420 1600 0 0 {name=l144 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1700 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1670 0 0 {name=l145 lab=sw_a}
+C {lab_pin.sym} 380 1700 0 0 {name=l146 lab=trim1_b}
+C {lab_pin.sym} 420 1730 0 0 {name=l147 lab=vss}
+C {lab_pin.sym} 420 1700 0 0 {name=l148 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1700 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1670 0 0 {name=l149 lab=sw_a}
+C {lab_pin.sym} 580 1700 0 0 {name=l150 lab=trim0}
+C {lab_pin.sym} 620 1730 0 0 {name=l151 lab=vss}
+C {lab_pin.sym} 620 1700 0 0 {name=l152 lab=vss}
+T {sw_a is trim1 and not trim0} 440 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1470 0 0 {name=l153 lab=vdd}
+C {lab_pin.sym} 780 1500 0 0 {name=l154 lab=trim1}
+C {lab_pin.sym} 820 1530 0 0 {name=l155 lab=nor_c}
+C {lab_pin.sym} 820 1500 0 0 {name=l156 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1600 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1570 0 0 {name=l157 lab=nor_c}
+C {lab_pin.sym} 780 1600 0 0 {name=l158 lab=trim0}
+C {lab_pin.sym} 820 1630 0 0 {name=l159 lab=sw_c_b}
+C {lab_pin.sym} 820 1600 0 0 {name=l160 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1700 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1670 0 0 {name=l161 lab=sw_c_b}
+C {lab_pin.sym} 780 1700 0 0 {name=l162 lab=trim1}
+C {lab_pin.sym} 820 1730 0 0 {name=l163 lab=vss}
+C {lab_pin.sym} 820 1700 0 0 {name=l164 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1700 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1670 0 0 {name=l165 lab=sw_c_b}
+C {lab_pin.sym} 980 1700 0 0 {name=l166 lab=trim0}
+C {lab_pin.sym} 1020 1730 0 0 {name=l167 lab=vss}
+C {lab_pin.sym} 1020 1700 0 0 {name=l168 lab=vss}
+T {nor of the pins} 840 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 0 {name=l169 lab=vdd}
+C {lab_pin.sym} 1180 1500 0 0 {name=l170 lab=sw_c_b}
+C {lab_pin.sym} 1220 1530 0 0 {name=l171 lab=sw_c}
+C {lab_pin.sym} 1220 1500 0 0 {name=l172 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1700 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1670 0 0 {name=l173 lab=sw_c}
+C {lab_pin.sym} 1180 1700 0 0 {name=l174 lab=sw_c_b}
+C {lab_pin.sym} 1220 1730 0 0 {name=l175 lab=vss}
+C {lab_pin.sym} 1220 1700 0 0 {name=l176 lab=vss}
+T {sw_c is trim1 or trim0} 1240 1430 0 0 0.2 0.2 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=in}
 C {opin.sym} -300 40 0 0 {name=p2 lab=out}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=sink}
 C {ipin.sym} -300 120 0 0 {name=p4 lab=vb}
 C {ipin.sym} -300 160 0 0 {name=p5 lab=low_range}
+C {ipin.sym} -300 280 0 0 {name=p8 lab=trim1}
+C {ipin.sym} -300 320 0 0 {name=p9 lab=trim0}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=vss}

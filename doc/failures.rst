@@ -326,3 +326,13 @@ Each block's own noise was first referred to the photocurrent through the gain a
 The ratio of fcg_out to the input pin has a deep notch between 13 and 21 GHz, for which the model has no term. Fitted evenly up to 20 GHz, the front stage left an rms error of 0.10 to 0.12 at ss_hot and ss_cold. Every ac fit is now weighted by the channel's own output, which is 40 dB down or more at the notch, and the two front ratios are refined together, because fitted in turn they left up to 1 dB of error in the front response near the bandwidth.
 
 A hard current limit on the front stage fitted the low range's static sweep 4 to 6 % worse than a soft one and put the model's p1db_low up to a third above the compression bench. The front limit now has a fitted knee, so in the low range its limit is a shape parameter and not M1's bias current.
+
+Trim of R1 as parallel branches
+-------------------------------
+
+The first trim kept R1 at its longest (39.6 µm) and lowered it with three rsil branches in parallel, each of 1.1 to 1.9 kΩ with a PMOS of 12 to 16 µm at its vdd end, so that the switch's resistance was a small share of its branch. At ss, 0 °C, 1.08 V with best-case passives on the longest code, the ac bench gave 3.43 GHz (schematic core, ``build/scratch/trim.toml``, bench ``acx``), against 5.94 GHz with the branches removed from that run's netlist and 4.45 GHz with the switches alone removed. The 293 µm of rsil in the branches hangs its own capacitance on fcg_out in every code, and that cost more than the switches. R1 is now four series pieces with PMOS shorts from vdd to the three taps, so the whole of R1 is 33.7 µm of rsil and each switch's off capacitance sits at a third to a half of fcg_out's swing. The same corner gives 5.78 GHz on the longest code (``build/runs/sweep1``).
+
+Monitor mirror out of saturation
+--------------------------------
+
+The monitor's first PMOS mirror (20 µm / 5 µm) needed 0.9 V of Vsg at ss, 0 °C, 1.08 V, which left the NMOS copy of iref below it at 0.18 V of drain voltage and 53 mV into triode. The monitor then read 0.72 of its tt value where rsil was at 0.79. The PMOS pair is now 60 µm / 3 µm, whose lower Vsg keeps the NMOS copy saturated, and the reading spans 0.77 to 1.35 of tt over the sweep corners against 0.79 to 1.40 for rsil itself.

@@ -8,8 +8,9 @@ vsub sub! 0 0
 vpattern pattern 0 0
 vlow low 0 {vdd}
 
-xhigh pattern outp_high outn_high 0 vdd vload lane acmag=1
-xlow pattern outp_low outn_low low vdd vload lane acmag=1
+xhigh pattern outp_high outn_high 0 vdd vload trim1 trim0 rmon lane acmag=1
+xlow pattern outp_low outn_low low vdd vload trim1 trim0 rmon_low lane acmag=1
+crmon_low rmon_low 0 5f
 
 .control
 ac dec 40 1e7 60e9

@@ -7,7 +7,7 @@ vload vload 0 {vdd}
 vsub sub! 0 0
 vpattern pattern 0 0
 
-xhigh pattern outp outn 0 vdd vload lane acmag=1
+xhigh pattern outp outn 0 vdd vload trim1 trim0 rmon lane acmag=1
 
 .control
 ac dec 40 1e6 60e9

@@ -7,8 +7,9 @@ vsub sub! 0 0
 vlow low 0 {vdd}
 vpattern pattern 0 0
 
-xhigh pattern outp_high outn_high 0 vdd broken
-xlow pattern outp_low outn_low low vdd broken
+xhigh pattern outp_high outn_high 0 vdd trim1 trim0 rmon broken
+xlow pattern outp_low outn_low low vdd trim1 trim0 rmon_low broken
+crmon_low rmon_low 0 5f
 
 .control
 ac dec 20 100 1g

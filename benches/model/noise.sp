@@ -12,7 +12,7 @@ iph_high 0 node_high dc 0 ac 1
 cpd_high node_high 0 150f
 rs_high node_high in_high 50
 cbump_high in_high 0 20f
-xhigh in_high outp_high outn_high 0 iref_high vdd 0 arcrx
+xhigh in_high outp_high outn_high 0 trim1 trim0 iref_high rmon vdd 0 arcrx
 iref_high vdd iref_high 50u
 xload_high outp_high outn_high vload cml_load
 
@@ -20,7 +20,8 @@ iph_low 0 node_low dc 0 ac 1
 cpd_low node_low 0 150f
 rs_low node_low in_low 50
 cbump_low in_low 0 20f
-xlow in_low outp_low outn_low low iref_low vdd 0 arcrx
+xlow in_low outp_low outn_low low trim1 trim0 iref_low rmon_low vdd 0 arcrx
+crmon_low rmon_low 0 5f
 iref_low vdd iref_low 50u
 xload_low outp_low outn_low vload cml_load
 

@@ -9,15 +9,16 @@ vlow low 0 {vdd}
 vpattern pattern 0 0
 
 * the closed channel at each range's average photocurrent sets the held control voltage
-xclosed_high pattern outp_ch outn_ch 0 vdd vload lane average={average_high}
-xclosed_low pattern outp_cl outn_cl low vdd vload lane average={average_low}
+xclosed_high pattern outp_ch outn_ch 0 vdd vload trim1 trim0 rmon lane average={average_high}
+xclosed_low pattern outp_cl outn_cl low vdd vload trim1 trim0 rmon_cl lane average={average_low}
+crmon_cl rmon_cl 0 5f
 
 * the loop would follow any dc sweep, so ctrl is held by a source for the sweep only
-.subckt held in outp outn ctrl low_range vdd
-xcore in ref pa_p pa_n ctrl sink_ref vb nb_pa low_range vdd 0 core
+.subckt held in outp outn ctrl low_range vdd trim1 trim0 rmon
+xcore in ref pa_p pa_n ctrl sink_ref vb nb_pa low_range trim1 trim0 rmon vdd 0 core
 xdummy ref dummy_photodiode
 xbuf pa_p pa_n outp outn nb_buf vdd 0 buffer
-xbias iref vb sink_ref nb_ota nb_pa nb_buf vdd 0 bias
+xbias iref vb sink_ref nb_ota nb_pa nb_buf rmon vdd 0 bias
 iref vdd iref 50u
 xload outp outn vdd cml_load
 .ends
@@ -25,13 +26,15 @@ xload outp outn vdd cml_load
 isweep_high 0 node_high dc {average_high}
 cpd_high node_high 0 150f
 rs_high node_high in_high 50
-xheld_high in_high outp_hh outn_hh ctrl_high 0 vdd held
+xheld_high in_high outp_hh outn_hh ctrl_high 0 vdd trim1 trim0 rmon_hh held
+crmon_hh rmon_hh 0 5f
 vhold_high ctrl_high 0 0.5
 
 isweep_low 0 node_low dc {average_low}
 cpd_low node_low 0 150f
 rs_low node_low in_low 50
-xheld_low in_low outp_hl outn_hl ctrl_low low vdd held
+xheld_low in_low outp_hl outn_hl ctrl_low low vdd trim1 trim0 rmon_hl held
+crmon_hl rmon_hl 0 5f
 vhold_low ctrl_low 0 0.5
 
 .control
