@@ -112,13 +112,13 @@ C {lab_pin.sym} 620 1170 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 580 1200 0 0 {name=l114 lab=sw_b}
 C {lab_pin.sym} 620 1230 0 0 {name=l115 lab=t2}
 C {lab_pin.sym} 620 1200 0 0 {name=l116 lab=vdd}
-T {20 um, ron near a tenth of the code 1 load} 640 1130 0 0 0.2 0.2 {}
+T {20 um, ron about a tenth of the code 1 load} 640 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MSC l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 780 1200 0 0 {name=l118 lab=sw_c}
 C {lab_pin.sym} 820 1230 0 0 {name=l119 lab=t3}
 C {lab_pin.sym} 820 1200 0 0 {name=l120 lab=vdd}
-T {24 um, 6.0 ghz at code 3 against ron at ss_hot} 840 1130 0 0 0.2 0.2 {}
+T {24 um, ron at code 0 against its off cap at code 3} 840 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} -20 1500 0 0 {name=l122 lab=trim1}
