@@ -1,6 +1,10 @@
+from pathlib import Path
+
+import numpy as np
 import pytest
 
-from arcrx import trim
+from arcrx import post, trim
+from arcrx.measure import MeasureError
 
 
 def test_gray_order():
@@ -77,5 +81,26 @@ def test_include_follows_the_table():
 
 
 def test_bench_include_is_current():
-    from pathlib import Path
     assert (Path(__file__).parent.parent / "benches/host.inc").read_text() == trim.include()
+
+
+def compression_run(folder, printed_code, pins):
+    time = np.arange(0, 6e-9, 1e-12)
+    for amplitude in ("0.1m", "0.2m", "0.4m", "0.8m", "1.3m", "2m", "3m", "4.5m"):
+        level = float(amplitude[:-1]) * 1e-3
+        differential = 0.3 * np.tanh(np.sin(2 * np.pi * 1e9 * time) * level / 2e-3)
+        lines = [" time differential control trim1_v trim0_v"]
+        lines += [f" {t:.6e} {d:.6e} 0.5 {pins[0] * 1.2:.3f} {pins[1] * 1.2:.3f}" for t, d in zip(time, differential)]
+        (folder / f"compression_{amplitude}").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text(f"rmon_ratio = 1.0\ntrim_code = {printed_code}\n")
+
+
+def test_compression_holds_the_host_code(tmp_path):
+    compression_run(tmp_path, 2, trim.gray(2))
+    assert post.compression(tmp_path)["p1db_low_ma"] > 0
+
+
+def test_compression_on_another_code_fails(tmp_path):
+    compression_run(tmp_path, 2, trim.gray(3))
+    with pytest.raises(MeasureError, match="trim code 3"):
+        post.compression(tmp_path)
