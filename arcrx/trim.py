@@ -16,9 +16,9 @@ THRESHOLDS = (0.871, 1.112, 1.244)
 # a held code moves to its neighbour only when the ratio is this far past the threshold
 HYSTERESIS = 0.01
 
-# monitor error, one sigma, as a share of the ratio: 0.33 % over 30 mismatch samples of the dc bench at tt
-# (schematic, build/runs/dc_mc_tt)
-SIGMA = 0.0034
+# monitor error, one sigma, as a share of the ratio: the largest over 30 mismatch samples of the dc bench at tt,
+# ss_hot, ss_cold_bcs and ff_cold (0.30 to 0.36 %, schematic, build/runs/dc_mc_tt and build/runs/key2)
+SIGMA = 0.0036
 
 CODES = 4
 
