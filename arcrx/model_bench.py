@@ -93,6 +93,19 @@ def static_blocks(folder, name):
     return {"current": current - average, "v_fcg": v_fcg - v_fcg[at], "v_pa": v_pa - v_pa[at], "v_out": v_out - v_out[at]}
 
 
+def host_code(folder):
+    """The trim code that the host step set in every block simulation, which must be one and the same."""
+    codes = set()
+    for deck in DECKS:
+        found = re.findall(r"(?m)^trim_code = (\S+)", (folder / f"{deck}.log").read_text(errors="replace"))
+        if not found:
+            raise BenchError(f"{deck}.log prints no trim code")
+        codes.add(float(found[-1]))
+    if len(codes) != 1:
+        raise BenchError(f"the block simulations ran on trim codes {sorted(codes)}")
+    return codes.pop()
+
+
 def blocks(folder):
     loops = loop_blocks(folder)
     found = {}
@@ -122,6 +135,7 @@ def main():
     for deck in DECKS:
         simulate(folder, deck)
 
+    code = host_code(folder)
     found = blocks(folder)
     np.savez(folder / "blocks.npz", **flattened(found))
     channel = model.fit(found)
@@ -131,6 +145,7 @@ def main():
     figures["bw_transistor_ghz"] = edge / 1e9
     figures["zt_transistor_dbohm"] = zt_transistor
     figures["bw_error_pct"] = abs(figures["bw_high_ghz"] * 1e9 / edge - 1) * 100
+    figures["trim_code"] = code
     record = json.loads(channel.to_json())
     record |= {"corner": told["corner"], "figures": figures}
     (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
