@@ -336,3 +336,8 @@ Monitor mirror out of saturation
 --------------------------------
 
 The monitor's first PMOS mirror (20 µm / 5 µm) needed 0.9 V of Vsg at ss, 0 °C, 1.08 V, which left the NMOS copy of iref below it at 0.18 V of drain voltage and 53 mV into triode. The monitor then read 0.72 of its tt value where rsil was at 0.79. The PMOS pair is now 60 µm / 3 µm, whose lower Vsg keeps the NMOS copy saturated, and the reading spans 0.77 to 1.35 of tt over the sweep corners against 0.79 to 1.40 for rsil itself.
+
+Trim windows short of 55 dBΩ and 5.5 GHz
+----------------------------------------
+
+Over the temperature sweeps of every code at ss, 1.08 V with either passive corner (ac bench, schematic core, ``build/runs/sweep1``), every code that a host may hold meets the limits, with at worst 54.65 dBΩ and 5.31 GHz, both next to the switch point between codes 3 and 2. No threshold reaches 55 dBΩ and 5.5 GHz together there, and none at ss, 100 °C with best-case passives, where code 2 gives 55.99 dBΩ at 5.44 GHz and code 1 gives 54.01 dBΩ at 6.12 GHz. Codes 0 to 2 were lengthened by about 0.35 dB with code 3 unchanged (``build/runs/sweepA``), and the best thresholds then gave 54.70 dBΩ and 5.34 GHz, which was not worth the rerun of every bench. Steps of about 1 dB in place of the present 1.3 to 2.2 dB would need a third trim bit.
