@@ -6,7 +6,7 @@ PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist layout plot benches report model model-check records datasheet crossed rc test check clean
+.PHONY: all netlist layout plot benches report model model-check records datasheet crossed codestep rc test check clean
 .DELETE_ON_ERROR:
 
 all: netlist layout benches
@@ -63,11 +63,11 @@ report: netlist
 model: netlist layout
 	$(PYTHON) -m arcrx.datasheet run model
 
-# the model at tt held to the zt_high and bw_high limits, as the buffer fault needs
+# the model at ss_cold_bcs, the corner with the least transimpedance, held to the zt_high and bw_high limits, as the buffer fault needs
 model-check: netlist layout
 	rm -rf build/model-check
-	signoff sim signoff/arcrx.toml model --corner tt --out build/model-check
-	$(PYTHON) -m arcrx.model_bench check build/model-check/spec/model/tt/model.json
+	signoff sim signoff/arcrx.toml model --corner ss_cold_bcs --out build/model-check
+	$(PYTHON) -m arcrx.model_bench check build/model-check/spec/model/ss_cold_bcs/model.json
 
 # long PRBS records on the model of each corner that make model left
 records:
@@ -90,6 +90,12 @@ crossed: netlist layout
 # core_ac and the channel's ac at tt, ss_hot and ff_cold with the core's resistance extracted, outside the sign-off
 rc: netlist layout
 	$(PYTHON) -m arcrx.rc
+
+# the trim code stepped in the middle of a PRBS record at the switch point with worst-case passives
+codestep: netlist layout
+	rm -rf build/codestep
+	signoff sim benches/datasheet.toml codestep --corner ss_switch_wcs --out build/codestep
+	cat build/codestep/spec/codestep/ss_switch_wcs/post.log
 
 test:
 	$(PYTHON) -m pytest -q tests

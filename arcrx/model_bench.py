@@ -41,15 +41,16 @@ def environment():
         raise BenchError(f"{missing.args[0]} is not set: the model bench runs under signoff") from None
 
 
-def write_includes(folder, header, netlist):
+def write_includes(folder, header, netlist, name="model.inc", host=True):
+    """The sign-off's header and netlists with the bench parts, and the host step unless a deck brings its own."""
     lines = [f".include {header}", f".include {netlist}", f".include {ROOT / 'build/netlist/arcrx.spice'}",
-             f".include {ROOT / 'benches/parts.inc'}", f".include {ROOT / 'benches/host.inc'}",
-             " ".join([".param"] + [f"average_{name}={value:g}" for name, value in AVERAGE.items()])]
-    (folder / "model.inc").write_text("\n".join(lines) + "\n")
+             f".include {ROOT / 'benches/parts.inc'}"] + ([f".include {ROOT / 'benches/host.inc'}"] if host else [])
+    lines.append(" ".join([".param"] + [f"average_{name}={value:g}" for name, value in AVERAGE.items()]))
+    (folder / name).write_text("\n".join(lines) + "\n")
 
 
-def simulate(folder, deck):
-    (folder / f"{deck}.sp").write_text((ROOT / "benches/model" / f"{deck}.sp").read_text())
+def run_ngspice(folder, deck):
+    """Runs folder/deck.sp in folder, and returns its log once it shows no failure."""
     log = folder / f"{deck}.log"
     with log.open("w") as output:
         done = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
@@ -57,6 +58,12 @@ def simulate(folder, deck):
     if done.returncode or (found := FAILURE.search(text)):
         cause = f"exit {done.returncode}" if done.returncode else found.group(0).strip()
         raise BenchError(f"ngspice on {deck}.sp: {cause}; see {log}")
+    return log
+
+
+def simulate(folder, deck):
+    (folder / f"{deck}.sp").write_text((ROOT / "benches/model" / f"{deck}.sp").read_text())
+    run_ngspice(folder, deck)
 
 
 # block results

@@ -113,10 +113,14 @@ def loop(folder):
 
 def printed(folder, name):
     """A value that the deck printed in its log as 'name = value'."""
-    log = folder / "run.log"
+    return printed_in(folder / "run.log", name)
+
+
+def printed_in(log, name):
+    """The last value printed as 'name = value' in a log."""
     if not log.is_file():
         raise MeasureError(f"{log} does not exist")
-    found = re.findall(rf"(?m)^{name} = (\S+)", log.read_text())
+    found = re.findall(rf"(?m)^{name} = (\S+)", log.read_text(errors="replace"))
     if not found:
         raise MeasureError(f"{log} has no line '{name} = value'")
     return float(found[-1])
@@ -143,7 +147,25 @@ def psrr(folder):
     return figures
 
 
-BENCHES = {"ac": ac, "core_ac": core_ac, "noise": noise, "compression": compression, "prbs": prbs, "loop": loop, "startup": startup, "psrr": psrr}
+def codestep(folder, step=12e-9, settle=2e-9):
+    """Bits lost and the extra excursion of fcg_out - fcg_ref after a code step at the given time."""
+    time, series = real_columns(folder / "codestep.dat", 6)
+    bits = measure.prbs7(patterns.BITS)
+    before, after = (time >= patterns.START + 2e-9) & (time < step), (time >= step) & (time < step + settle)
+    if not before.any() or not after.any():
+        raise MeasureError("the record does not span the code step and the time before it")
+    figures, lost = {}, 0
+    for name, output, front in zip(("01", "12", "23"), series[:3], series[3:]):
+        errors = measure.eye(time, output, bits, patterns.PERIOD, patterns.START)[1]
+        figures[f"bits_lost_{name}"] = errors
+        figures[f"front_excursion_{name}_mv"] = (np.max(np.abs(front[after])) - np.max(np.abs(front[before]))) * 1e3
+        lost += errors
+    figures["bits_lost"] = lost
+    return figures
+
+
+BENCHES = {"ac": ac, "core_ac": core_ac, "noise": noise, "compression": compression, "prbs": prbs, "loop": loop,
+           "startup": startup, "psrr": psrr, "codestep": codestep}
 
 
 def main(arguments):

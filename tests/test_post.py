@@ -131,3 +131,44 @@ def test_psrr_garbled_record_fails(tmp_path, capsys):
         post.psrr(tmp_path)
     assert post.main(["psrr", str(tmp_path)]) == 1
     assert "not a row of numbers" in capsys.readouterr().err
+
+
+def write_real(path, time, series):
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(time, *series))
+    path.write_text("time " + " ".join(["v"] * len(series)) + "\n" + rows + "\n")
+
+
+def codestep_record(path, disturbance, flipped=()):
+    time = np.arange(0, 25.8e-9, 5e-12)
+    bits = measure.prbs7(patterns.BITS)
+    index = np.clip(((time - patterns.START) // patterns.PERIOD).astype(int), 0, len(bits) - 1)
+    signal = np.where(bits[index], 0.05, -0.05)
+    signal[time < patterns.START] = 0.0
+    outputs, fronts = [], []
+    for name, extra in zip(("01", "12", "23"), disturbance):
+        output = signal.copy()
+        if name in flipped:
+            window = (time > 15e-9) & (time < 15.5e-9)
+            output[window] = -output[window]
+        front = signal / 10 + extra * ((time >= 12e-9) & (time < 12.5e-9))
+        outputs.append(output)
+        fronts.append(front)
+    write_real(path / "codestep.dat", time, outputs + fronts)
+
+
+def test_codestep_counts_lost_bits_of_each_step(tmp_path):
+    codestep_record(tmp_path, (0.002, 0.0, 0.001), flipped=("12",))
+    figures = post.codestep(tmp_path)
+    assert figures["bits_lost_01"] == 0 and figures["bits_lost_23"] == 0
+    assert figures["bits_lost_12"] == 5
+    assert figures["bits_lost"] == 5
+    assert figures["front_excursion_01_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["front_excursion_12_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["front_excursion_23_mv"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_codestep_short_record_fails(tmp_path):
+    time = np.arange(0, 10e-9, 5e-12)
+    write_real(tmp_path / "codestep.dat", time, [np.zeros_like(time)] * 6)
+    with pytest.raises(MeasureError):
+        post.codestep(tmp_path)
