@@ -16,6 +16,9 @@ netlist: $(NETLISTS) build/netlist/core_lvs.spice benches/host.inc
 benches/host.inc: arcrx/trim.py
 	$(PYTHON) -m arcrx.trim include >$@
 
+doc/trim_table.rst: arcrx/trim.py
+	$(PYTHON) -m arcrx.trim table >$@
+
 # only the cell's own subcircuit is kept; the cells below it come from their own netlists
 build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -75,7 +78,7 @@ records:
 
 # every bench and the model at the four corners into build/datasheet, the long records, then the curves,
 # doc/characteristics.rst and doc/area.rst
-datasheet: netlist layout
+datasheet: netlist layout doc/trim_table.rst
 	$(PYTHON) -m arcrx.datasheet run
 	$(MAKE) records
 	$(PYTHON) -m arcrx.datasheet plot

@@ -104,3 +104,12 @@ def test_compression_on_another_code_fails(tmp_path):
     compression_run(tmp_path, 2, trim.gray(3))
     with pytest.raises(MeasureError, match="trim code 3"):
         post.compression(tmp_path)
+
+
+def test_committed_table_is_current():
+    assert (Path(__file__).parent.parent / "doc/trim_table.rst").read_text() == trim.table()
+
+
+def test_table_lists_every_code_once_from_the_lowest_reading():
+    rows = [line.split("- ")[1] for line in trim.table().splitlines() if line.startswith("   * - ") and "Code" not in line]
+    assert rows == ["3", "2", "1", "0"]
