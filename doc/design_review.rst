@@ -202,3 +202,53 @@ These two cases were found by running every bench of the channel at crossings of
      - serious
      - None in this design. It would need about 2.3 dB more transimpedance at the bandwidth that ss_hot allows, or a trim of R1.
      - ``make crossed`` (``doc/crossed.rst``). The case stands in ``signoff/pending``.
+
+Margin, trim and supply rejection
+---------------------------------
+
+The signed-off lane was reviewed from its netlists, its sign-off figures at five corners and its curves, and from scratch runs on copies (R1's length over 22 values at 17 corners, six reference paths with ripple on vdd, the core extracted with resistance). The plan for the trim, the supply-matched replica and the rest of the lane was then reviewed by a reviewer who saw only the specification and that plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R30
+     - ss_hot with resistance extracted. core_ac falls from 5.30 to 4.54 GHz and the channel's bw_high from 5.007 to 4.31 GHz. At equal transimpedance the loss sits in the input node (M1 and M2 sources to the pad) and in the vss return, about 0.23 GHz each.
+     - serious
+     - The input node and the vss return are on wide straps over several metals. The rest sits in each source column's own contacts and vias, and waits for the bandwidth that the trim buys.
+     - ``make rc`` at tt, ss_hot and ff_cold, compared at equal transimpedance. The row core-resistance in ``signoff/pending`` carries its best figure.
+   * - R31
+     - ss_hot on the shortest code and ss_cold_bcs on the longest. A PMOS that shorts part of R1 puts its untracked on-resistance in series, and its off capacitance on a node that carries much of fcg_out's swing, so a plain switch width holds neither end above about 5.2 GHz.
+     - serious
+     - R1 is four series rsil pieces with PMOS shorts from vdd to the taps, so no switch touches fcg_out. Parallel branches were tried first and dropped, because their rsil loaded fcg_out in every code (``doc/failures.rst``).
+     - ``ac`` and ``trim`` at ss_hot and ss_cold_bcs, which are corners of ``signoff/arcrx.toml``.
+   * - R32
+     - An ss die with best-case passives near 40 °C, between two codes. The windows in which both neighbouring codes hold the rows are a few per cent of rsil wide, the monitor's mirror alone had about 1.8 % σ, and no signed-off corner sat near a switch point.
+     - serious
+     - Thresholds from temperature sweeps of neighbouring codes at ss with either passive corner, a monitor of 0.30 to 0.36 % σ, and every code that the host may hold is judged.
+     - The corners ss_switch_bcs and ss_switch_wcs of ``signoff/arcrx.toml``, and the ``trim`` bench, which prints the worst zt_high and bw_high over every code that the host may hold (rows trim_zt_high and trim_bw_high).
+   * - R33
+     - ss_hot on the shortest code, zero photocurrent, with the replica's low-pass removed. The replica's own noise and a shorter R1 take noise_high to 33.5 to 35.1 pA/√Hz at two copies, while five copies near 24 mW at tt.
+     - serious
+     - Four copies of the replica, chosen from noise runs at ss_hot on the shortest code and at ss_hot_bcs, for 21.98 mW at tt.
+     - ``noise`` at every corner after the host step, held by the goal of 31.5 pA/√Hz, and ``prbs`` (power) at tt.
+   * - R34
+     - compression at any corner. The deck sets each amplitude with alterparam and reset, which undoes a code set with alter, so every amplitude would run on the default code while the log prints the host's.
+     - serious
+     - The host step sets the code with alterparam and reset, and every bench prints the code read back from its own circuit.
+     - The compression post-processing fails when the trim pins' voltages of any amplitude disagree with the printed code.
+   * - R35
+     - An ss die with worst-case passives warming through a switch point while receiving PRBS. A code step moves fcg_out and fcg_ref by about 0.1 V against a half-eye of a few millivolts, so unequal switching of the two input stages, or a pass through a third code, flips bits.
+     - serious
+     - The table is in Gray order, one decoder per input stage from the same pin nets, and the code changes only while the lane's data may be dropped.
+     - ``make codestep`` steps each neighbouring code in the middle of a PRBS7 record at ss_switch_wcs and records the bits lost and the excursion of fcg_out − fcg_ref.
+   * - R36
+     - ss_cold_bcs on the longest code. fcg_out falls to about 0.77 V and the post-amplifier tail sits about 65 mV into triode.
+     - serious
+     - None beyond the check. Compression and the offset samples still hold there.
+     - ``compression`` and ``dc`` at ss_cold_bcs in the sign-off, and ``make report``.
