@@ -364,3 +364,104 @@ Trim windows short of 55 dBΩ and 5.5 GHz
 ----------------------------------------
 
 Over the temperature sweeps of every code at ss, 1.08 V with either passive corner (ac bench, schematic core, ``build/runs/sweep1``), every code that a host may hold meets the limits, with at worst 54.65 dBΩ and 5.31 GHz, both next to the switch point between codes 3 and 2. No threshold reaches 55 dBΩ and 5.5 GHz together there, and none at ss, 100 °C with best-case passives, where code 2 gives 55.99 dBΩ at 5.44 GHz and code 1 gives 54.01 dBΩ at 6.12 GHz. Codes 0 to 2 were lengthened by about 0.35 dB with code 3 unchanged (``build/runs/sweepA``), and the best thresholds then gave 54.70 dBΩ and 5.34 GHz, which was not worth the rerun of every bench. Steps of about 1 dB in place of the present 1.3 to 2.2 dB would need a third trim bit.
+
+Margin at the host's code
+-------------------------
+
+The goals hold the extracted core at the host's code to 55.0 dBΩ, 5.5 GHz and 31.5 pA/√Hz at every corner of ``signoff/arcrx.toml``. Extraction of the drawn core cost about 9 % of bandwidth and added about 5 % of noise at ss_hot, so the schematic core needs about 6.0 GHz and 30 pA/√Hz. Before the changes below the schematic core gave 54.96 dBΩ at ss_switch_wcs (code 0) and 5.43 GHz at ss_switch_bcs (code 3) as its worst figures at the host's code over ss_hot, ss_switch_wcs, ss_switch_bcs, ss_cold_bcs and tt. Unless another bench is named, every figure of this section is from the ``ac`` bench on the schematic core. Sweeps ran on scratch netlists under ``build/scratch`` with the code forced, and the kept design was measured with ``signoff sim signoff/arcrx.toml BENCH --schematic --out build/runs/margin_BENCH``.
+
+The first attempt moved the post-amplifier's equalizing zero down by enlarging the two cap_cmim halves C1A and C1B. At 9.5 µm by 9.5 µm the zero sat near 2.6 GHz at tt. With best-case passives it moved above the pole of fcg_out, so the response at ss_switch_bcs on code 3 showed no peaking at all. Squares of 10.5, 11.5, 12.5 and 13.5 µm took the worst bandwidth from 5.43 GHz to 5.56, 5.67, 5.74 and 5.80 GHz with the transimpedance unchanged within 0.03 dB. The signal path's peaking at ff_cold_wcs rose from 2.12 dB to 2.48 dB at 12.5 µm and to 2.79 dB at 13.5 µm. The extracted core had peaked 2.41 dB there, so 12.5 µm (470 fF in all, zero near 1.5 GHz at tt) was kept. Note that the response at 100 MHz now lies 1.55 dB below that at 1 GHz at ss_hot (0.59 dB before), and zt_high is read at 100 MHz.
+
+The second attempt spent part of that bandwidth on gain after the input stage, with C1A and C1B at 12.5 µm. Each change is given with the worst transimpedance and bandwidth at the host's code and the largest peaking over the eight corners of the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Worst zt / bw (dBΩ / GHz)
+     - Peaking (dB)
+     - Outcome
+   * - none (C1 halves at 12.5 µm alone)
+     - 54.98 / 5.740
+     - 2.48
+     - reference
+   * - post-amplifier pair at 24 µm
+     - 55.31 / 5.688
+     - 2.57
+     - trade of about 0.25 dB of bandwidth a decibel
+   * - post-amplifier pair at 28 µm
+     - 55.57 / 5.584
+     - 2.62
+     - kept
+   * - post-amplifier pair at 32 µm
+     - 55.77 / 5.441
+     - 2.63
+     - dropped, the buffer's load falls faster above 28 µm
+   * - post-amplifier pair at 16 µm
+     - 54.46 / 5.741
+     - 2.34
+     - dropped, gain lost for no bandwidth
+   * - load pieces at 23 µm and 25 µm
+     - 55.56 / 5.558 and 56.07 / 5.375
+     - 2.29, 2.11
+     - dropped, about 0.5 dB of bandwidth a decibel
+   * - R3 at 28 µm
+     - 55.36 / 5.559
+     - 2.11
+     - dropped, as the loads
+   * - tails at 48 units, pair at 28 µm
+     - 55.81 / 5.490
+     - 2.76
+     - dropped, more current for a worse trade than the pair
+   * - buffer pair at 40 µm and 24 µm
+     - 55.66 / 4.969 and 53.90 / 6.115
+     - 2.13, 2.93
+     - dropped, the buffer's input loads the post-amplifier's output pole
+   * - C1 halves at 13.5 µm or 14.5 µm with the pair at 28 µm
+     - 55.58 / 5.658 and 55.59 / 5.711
+     - 2.96, 3.26
+     - dropped, peaking at ff_cold_wcs
+
+The wider pair gains through its own gm at the same current, while the loads and R3 gain through the node that sets the second pole, so the pair buys transimpedance at about half the cost in bandwidth. The kept design is the pair at 28 µm and C1A and C1B at 12.5 µm. It gives the figures below at the host's code (``ac``, ``noise`` and ``trim`` benches, ``build/runs/margin_ac``, ``margin_noise`` and ``margin_trim``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - zt_high (dBΩ)
+     - bw_high (GHz)
+     - noise_high (pA/√Hz)
+     - Before
+   * - ss_hot
+     - 0
+     - 56.00
+     - 5.905
+     - 28.80
+     - 55.42 / 5.92 / 29.58
+   * - ss_switch_wcs
+     - 0
+     - 55.57
+     - 6.282
+     - 28.05
+     - 54.96 / 6.30 / 28.90
+   * - ss_switch_bcs
+     - 3
+     - 56.83
+     - 5.584
+     - 27.25
+     - 56.22 / 5.43 / 27.67
+   * - ss_cold_bcs
+     - 3
+     - 55.73
+     - 6.032
+     - 26.60
+     - 55.09 / 5.82 / 27.07
+   * - tt
+     - 2
+     - 58.11
+     - 6.979
+     - 24.34
+     - 57.52 / 7.13 / 24.76
+
+The codes that the host may also hold give 55.50 dBΩ and 6.295 GHz on code 2 at ss_switch_bcs, and 57.67 dBΩ and 5.871 GHz on code 1 at ss_switch_wcs. The other rows hold on the schematic: peaking 2.62 dB at ff_cold_wcs, p1db_low 1.38 mA at ss_cold (``build/runs/margin_compression``, ss_hot, ss_cold, tt and ff_cold), loop_pm 76.5° at ff_cold_wcs (``margin_loop``), startup 26.0 µs at ss_hot (``margin_startup``), psrr −13.4 dB at ff_cold_wcs (``margin_psrr``, tt, ss_hot and ff_cold_wcs), eye_high 80.1 % at ss_hot with no bit error, and 22.11 mW at tt (``margin_prbs``, 21.98 mW before). The worst bandwidth at the host's code stays 0.4 GHz short of the 6.0 GHz that the extraction needs, at ss_switch_bcs, where code 3 is still held with 1.8 dB of transimpedance to spare.
