@@ -370,7 +370,7 @@ Margin at the host's code
 
 The goals hold the extracted core at the host's code to 55.0 dBΩ, 5.5 GHz and 31.5 pA/√Hz at every corner of ``signoff/arcrx.toml``. Extraction of the drawn core cost about 9 % of bandwidth and added about 5 % of noise at ss_hot, so the schematic core needs about 6.0 GHz and 30 pA/√Hz. Before the changes below the schematic core gave 54.96 dBΩ at ss_switch_wcs (code 0) and 5.43 GHz at ss_switch_bcs (code 3) as its worst figures at the host's code over ss_hot, ss_switch_wcs, ss_switch_bcs, ss_cold_bcs and tt. Unless another bench is named, every figure of this section is from the ``ac`` bench on the schematic core. Sweeps ran on scratch netlists under ``build/scratch`` with the code forced, and the kept design was measured with ``signoff sim signoff/arcrx.toml BENCH --schematic --out build/runs/margin_BENCH``.
 
-The first attempt moved the post-amplifier's equalizing zero down by enlarging the two cap_cmim halves C1A and C1B. At 9.5 µm by 9.5 µm the zero sat near 2.6 GHz at tt. With best-case passives it moved above the pole of fcg_out, so the response at ss_switch_bcs on code 3 showed no peaking at all. Squares of 10.5, 11.5, 12.5 and 13.5 µm took the worst bandwidth from 5.43 GHz to 5.56, 5.67, 5.74 and 5.80 GHz with the transimpedance unchanged within 0.03 dB. The signal path's peaking at ff_cold_wcs rose from 2.12 dB to 2.48 dB at 12.5 µm and to 2.79 dB at 13.5 µm. The extracted core had peaked 2.41 dB there, so 12.5 µm (470 fF in all, zero near 1.5 GHz at tt) was kept. Note that the response at 100 MHz now lies 1.55 dB below that at 1 GHz at ss_hot (0.59 dB before), and zt_high is read at 100 MHz.
+The first attempt moved the post-amplifier's equalizing zero down by enlarging the two cap_cmim halves C1A and C1B. At 9.5 µm by 9.5 µm the zero sat near 2.6 GHz at tt, and with best-case passives the response at ss_switch_bcs on code 3 showed no peaking at all, so the zero did little where the bandwidth was lowest. Squares of 10.5, 11.5, 12.5 and 13.5 µm took the worst bandwidth from 5.43 GHz to 5.56, 5.67, 5.74 and 5.80 GHz with the transimpedance unchanged within 0.03 dB. The peaking row at ff_cold_wcs, 2.12 dB from the replica path before, rose to 2.48 dB at 12.5 µm and to 2.79 dB at 13.5 µm as the signal path took over. The extracted core had peaked 2.41 dB there, so 12.5 µm (470 fF in all, zero near 1.5 GHz at tt) was kept. Note that the response at 100 MHz now lies 1.55 dB below that at 1 GHz at ss_hot (0.59 dB before), and zt_high is read at 100 MHz.
 
 The second attempt spent part of that bandwidth on gain after the input stage, with C1A and C1B at 12.5 µm. Each change is given with the worst transimpedance and bandwidth at the host's code and the largest peaking over the eight corners of the bench.
 
@@ -396,7 +396,7 @@ The second attempt spent part of that bandwidth on gain after the input stage, w
    * - post-amplifier pair at 32 µm
      - 55.77 / 5.441
      - 2.63
-     - dropped, the buffer's load falls faster above 28 µm
+     - dropped, 2.6 % of bandwidth for 0.2 dB more than 28 µm
    * - post-amplifier pair at 16 µm
      - 54.46 / 5.741
      - 2.34
@@ -465,3 +465,29 @@ The wider pair gains through its own gm at the same current, while the loads and
      - 57.52 / 7.13 / 24.76
 
 The codes that the host may also hold give 55.50 dBΩ and 6.295 GHz on code 2 at ss_switch_bcs, and 57.67 dBΩ and 5.871 GHz on code 1 at ss_switch_wcs. The other rows hold on the schematic: peaking 2.62 dB at ff_cold_wcs, p1db_low 1.38 mA at ss_cold (``build/runs/margin_compression``, ss_hot, ss_cold, tt and ff_cold), loop_pm 76.5° at ff_cold_wcs (``margin_loop``), startup 26.0 µs at ss_hot (``margin_startup``), psrr −13.4 dB at ff_cold_wcs (``margin_psrr``, tt, ss_hot and ff_cold_wcs), eye_high 80.1 % at ss_hot with no bit error, and 22.11 mW at tt (``margin_prbs``, 21.98 mW before). The worst bandwidth at the host's code stays 0.4 GHz short of the 6.0 GHz that the extraction needs, at ss_switch_bcs, where code 3 is still held with 1.8 dB of transimpedance to spare.
+
+The third attempt moved R1's pieces and the thresholds of the host's table. Every code was swept over 0 °C to 100 °C at ss and 1.08 V with either passive corner, with the kept post-amplifier (``build/scratch/tsweep``), and a sweep of R1_4 alone from 12 µm to 36 µm on code 0 gave R1's length as a continuous lever at 0, 40 and 100 °C with best-case passives and 0, 60 and 100 °C with worst-case passives (``build/scratch/lsweep``). Over the temperature sweep, the present lengths and thresholds give at worst 55.49 dBΩ and 5.53 GHz at the host's code, and no choice of thresholds raises that bandwidth with 55.0 dBΩ held, because code 2 gives 56.60 dBΩ at 5.53 GHz and code 1 54.66 dBΩ at 6.17 GHz on an ss die at 100 °C with best-case passives. Its monitor reads 1.03, about as an ss die at 0 °C with worst-case passives (1.01), which gives 1.5 dB more on code 1, so one code must serve both dies. Lengths chained from the lever for 55.5 dBΩ (codes of 31.6, 26.7, 24.2 and 15.4 µm, pieces of 4.9, 2.5, 8.8 and 15.4 µm, ``build/scratch/tsweep2``) with the best thresholds (0.790, 0.878, 1.058) gave 55.01 dBΩ and 5.77 GHz, and no threshold held 55.5 dBΩ. A set for 55.0 dBΩ from the lever (5.3, 2.4, 8.0 and 13.9 µm, ``build/scratch/tsweep3``) held 55.0 dBΩ with no thresholds (54.74 dBΩ and 5.60 GHz with the present ones). The drawn codes did not follow the lever, because a short piece is shorted by a PMOS whose on-resistance is about its own, so code 2 of ``tsweep2`` simulated 0.65 dB above a single piece of its length. The best set trades 0.48 dB of transimpedance for 0.24 GHz, about the rate of the post-amplifier's loads, leaves nothing of the 55.0 dBΩ goal for extraction and moves every switch point off the corners ss_switch_bcs and ss_switch_wcs, so it was dropped. R1 and the host's table are unchanged.
+
+A third trim bit was estimated from the lever alone, with each code a length of its own and the windows chained from the lowest monitor reading (0.770, ss_cold_bcs) to the highest (1.352, ss_hot), the longest code first and each window ended where its bandwidth falls to the floor. The worst transimpedance and bandwidth at the host's code are then reached at the switch points, and the codes that the host may hold across a threshold (hysteresis and three sigma of the monitor) stay well inside 54 dBΩ and 5.0 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Codes
+     - zt_high held at every switch point (dBΩ)
+     - Worst bw_high at the host's code (GHz)
+     - Held neighbours, worst zt / bw
+   * - 4, lengths retuned
+     - 55.0, 55.5, 56.0
+     - 5.95, 5.86, 5.72
+     - 54.85 / 5.86, 55.35 / 5.75, 55.80 / 5.62
+   * - 8
+     - 55.0, 55.5, 56.0
+     - 6.05, 5.97, 5.83
+     - 54.85 / 5.94, 55.32 / 5.86, 55.81 / 5.72
+   * - any number
+     - 55.0, 55.5, 56.0
+     - 6.05, 5.98, 5.84
+     - not computed
+
+With eight codes the worst bandwidth is already the bound that no number of codes can pass. At 55.0 and 55.5 dBΩ that bound is ss_hot on its own, where the shortest code holding the transimpedance gives 6.05 and 5.98 GHz, and at 56.0 dBΩ it is the ss die at 100 °C with best-case passives. A third bit therefore buys about 0.1 GHz over four well-chosen lengths, about as much as the lever overstates a drawn code (0.25 dB and 0.1 GHz on code 3 at 33.7 µm), and was not built. Bandwidth at ss_hot has to come from the gain stages or the input stage.
