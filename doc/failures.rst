@@ -491,3 +491,5 @@ A third trim bit was estimated from the lever alone, with each code a length of 
      - not computed
 
 With eight codes the worst bandwidth is already the bound that no number of codes can pass. At 55.0 and 55.5 dBΩ that bound is ss_hot on its own, where the shortest code holding the transimpedance gives 6.05 and 5.98 GHz, and at 56.0 dBΩ it is the ss die at 100 °C with best-case passives. A third bit therefore buys about 0.1 GHz over four well-chosen lengths, about as much as the lever overstates a drawn code (0.25 dB and 0.1 GHz on code 3 at 33.7 µm), and was not built. Bandwidth at ss_hot has to come from the gain stages or the input stage.
+
+A fourth, smaller attempt took capacitance off fcg_out and the taps of R1 with the kept post-amplifier. The low-range switch M6 at 10 µm and 8 µm raised the worst bandwidth from 5.584 GHz to 5.628 and 5.673 GHz, but p1db_low at ss_cold fell from 1.38 mA to 1.19 mA and 0.99 mA (``compression`` bench, schematic, ``build/scratch/k_m6_10_comp`` and ``k_m6_8_comp``), so 8 µm breaks the row and 10 µm halves its margin for 0.8 % of bandwidth. MSA at 12 µm and 8 µm, and MSA at 12 µm with MSB at 16 µm, gave 5.592, 5.600 and 5.608 GHz, because their on-resistance lengthens codes 0 to 2 as much as their off capacitance shortens code 3 (code 2 at tt fell from 6.98 GHz to 6.68 GHz with MSA at 8 µm). Both were dropped, and M6, MSA and MSB keep their widths.
