@@ -422,7 +422,7 @@ The second attempt spent part of that bandwidth on gain after the input stage, w
      - 2.96, 3.26
      - dropped, peaking at ff_cold_wcs
 
-The wider pair gains through its own gm at the same current, while the loads and R3 gain through the node that sets the second pole, so the pair buys transimpedance at about half the cost in bandwidth. The kept design is the pair at 28 µm and C1A and C1B at 12.5 µm. It gives the figures below at the host's code (``ac``, ``noise`` and ``trim`` benches, ``build/runs/margin_ac``, ``margin_noise`` and ``margin_trim``).
+The wider pair gains through its own gm at the same current, while longer loads slow the post-amplifier's output and a shorter R3 raises the zero, so the pair buys transimpedance at about half the cost in bandwidth. The kept design is the pair at 28 µm and C1A and C1B at 12.5 µm. It gives the figures below at the host's code (``ac``, ``noise`` and ``trim`` benches, ``build/runs/margin_ac``, ``margin_noise`` and ``margin_trim``).
 
 .. list-table::
    :header-rows: 1
@@ -466,7 +466,7 @@ The wider pair gains through its own gm at the same current, while the loads and
 
 The codes that the host may also hold give 55.50 dBΩ and 6.295 GHz on code 2 at ss_switch_bcs, and 57.67 dBΩ and 5.871 GHz on code 1 at ss_switch_wcs. The other rows hold on the schematic: peaking 2.62 dB at ff_cold_wcs, p1db_low 1.38 mA at ss_cold (``build/runs/margin_compression``, ss_hot, ss_cold, tt and ff_cold), loop_pm 76.5° at ff_cold_wcs (``margin_loop``), startup 26.0 µs at ss_hot (``margin_startup``), psrr −13.4 dB at ff_cold_wcs (``margin_psrr``, tt, ss_hot and ff_cold_wcs), eye_high 80.1 % at ss_hot with no bit error, and 22.11 mW at tt (``margin_prbs``, 21.98 mW before). The worst bandwidth at the host's code stays 0.4 GHz short of the 6.0 GHz that the extraction needs, at ss_switch_bcs, where code 3 is still held with 1.8 dB of transimpedance to spare.
 
-The third attempt moved R1's pieces and the thresholds of the host's table. Every code was swept over 0 °C to 100 °C at ss and 1.08 V with either passive corner, with the kept post-amplifier (``build/scratch/tsweep``), and a sweep of R1_4 alone from 12 µm to 36 µm on code 0 gave R1's length as a continuous lever at 0, 40 and 100 °C with best-case passives and 0, 60 and 100 °C with worst-case passives (``build/scratch/lsweep``). Over the temperature sweep, the present lengths and thresholds give at worst 55.49 dBΩ and 5.53 GHz at the host's code, and no choice of thresholds raises that bandwidth with 55.0 dBΩ held, because code 2 gives 56.60 dBΩ at 5.53 GHz and code 1 54.66 dBΩ at 6.17 GHz on an ss die at 100 °C with best-case passives. Its monitor reads 1.03, about as an ss die at 0 °C with worst-case passives (1.01), which gives 1.5 dB more on code 1, so one code must serve both dies. Lengths chained from the lever for 55.5 dBΩ (codes of 31.6, 26.7, 24.2 and 15.4 µm, pieces of 4.9, 2.5, 8.8 and 15.4 µm, ``build/scratch/tsweep2``) with the best thresholds (0.790, 0.878, 1.058) gave 55.01 dBΩ and 5.77 GHz, and no threshold held 55.5 dBΩ. A set for 55.0 dBΩ from the lever (5.3, 2.4, 8.0 and 13.9 µm, ``build/scratch/tsweep3``) held 55.0 dBΩ with no thresholds (54.74 dBΩ and 5.60 GHz with the present ones). The drawn codes did not follow the lever, because a short piece is shorted by a PMOS whose on-resistance is about its own, so code 2 of ``tsweep2`` simulated 0.65 dB above a single piece of its length. The best set trades 0.48 dB of transimpedance for 0.24 GHz, about the rate of the post-amplifier's loads, leaves nothing of the 55.0 dBΩ goal for extraction and moves every switch point off the corners ss_switch_bcs and ss_switch_wcs, so it was dropped. R1 and the host's table are unchanged.
+The third attempt moved R1's pieces and the thresholds of the host's table. Every code was swept over 0 °C to 100 °C at ss and 1.08 V with either passive corner, with the kept post-amplifier (``build/scratch/tsweep``), and a sweep of R1_4 alone from 12 µm to 36 µm on code 0 gave R1's length as a continuous lever at 0, 40 and 100 °C with best-case passives and 0, 60 and 100 °C with worst-case passives (``build/scratch/lsweep``). Over the temperature sweep, the present lengths and thresholds give at worst 55.49 dBΩ and 5.53 GHz at the host's code, and no choice of thresholds raises that bandwidth with 55.0 dBΩ held, because code 2 gives 56.60 dBΩ at 5.53 GHz and code 1 54.66 dBΩ at 6.17 GHz on an ss die at 100 °C with best-case passives. Its monitor reads 1.03, about as an ss die at 0 °C with worst-case passives (1.01), which gives 1.5 dB more on code 1, so one code must serve both dies. Lengths chained from the lever for 55.5 dBΩ (codes of 31.6, 26.7, 24.2 and 15.4 µm, pieces of 4.9, 2.5, 8.8 and 15.4 µm, ``build/scratch/tsweep2``) with the best thresholds (0.790, 0.878, 1.058) gave 55.01 dBΩ and 5.77 GHz, and no threshold held 55.5 dBΩ. A set for 55.0 dBΩ from the lever (5.3, 2.4, 8.0 and 13.9 µm, ``build/scratch/tsweep3``) missed 55.0 dBΩ under every choice of thresholds (54.74 dBΩ and 5.60 GHz with the present ones). The drawn codes did not follow the lever, because a short piece is shorted by a PMOS whose on-resistance is about its own, so code 2 of ``tsweep2`` simulated 0.65 dB above a single piece of its length. The best set trades 0.48 dB of transimpedance for 0.24 GHz, about the rate of the post-amplifier's loads, leaves nothing of the 55.0 dBΩ goal for extraction and moves every switch point off the corners ss_switch_bcs and ss_switch_wcs, so it was dropped. R1 and the host's table are unchanged.
 
 A third trim bit was estimated from the lever alone, with each code a length of its own and the windows chained from the lowest monitor reading (0.770, ss_cold_bcs) to the highest (1.352, ss_hot), the longest code first and each window ended where its bandwidth falls to the floor. The worst transimpedance and bandwidth at the host's code are then reached at the switch points, and the codes that the host may hold across a threshold (hysteresis and three sigma of the monitor) stay well inside 54 dBΩ and 5.0 GHz.
 
