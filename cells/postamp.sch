@@ -20,27 +20,27 @@ C {lab_pin.sym} 480 -330 0 0 {name=l40 lab=r2_1}
 C {lab_pin.sym} 480 -270 0 0 {name=l41 lab=outp}
 T {two pieces as drawn} 560 -310 0 0 0.2 0.2 {}
 T {300 ohm load, pole at buffer input} 440 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=sp}
 C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=vss}
-T {28 um, gain for little of fcg_out's bandwidth} 40 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=M2 l=0.13u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {24 um, gain for little of fcg_out's bandwidth, psrr kept} 40 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=M2 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 380 -100 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 420 -70 0 0 {name=l11 lab=sn}
 C {lab_pin.sym} 420 -100 0 0 {name=l12 lab=vss}
-T {28 um, gain for little of fcg_out's bandwidth} 440 -150 0 0 0.2 0.2 {}
+T {24 um, gain for little of fcg_out's bandwidth, psrr kept} 440 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 200 100 0 0 {name=R3 w=1u l=32.36u model=rsil body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 70 0 0 {name=l13 lab=sp}
 C {lab_pin.sym} 200 130 0 0 {name=l14 lab=sn}
-T {230 ohm, zero near 1.5 ghz} 240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=C1A model=cap_cmim w=12.5e-6 l=12.5e-6 m=1 spiceprefix=X}
+T {230 ohm, zero near 2.1 ghz} 240 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=C1A model=cap_cmim w=10.5e-6 l=10.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 70 0 0 {name=l15 lab=sp}
 C {lab_pin.sym} 600 130 0 0 {name=l16 lab=sn}
-T {470 ff in two halves, bw at the code 3 switch point} 640 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=C1B model=cap_cmim w=12.5e-6 l=12.5e-6 m=1 spiceprefix=X}
+T {330 ff in two halves, peaking and psrr kept} 640 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=C1B model=cap_cmim w=10.5e-6 l=10.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 70 0 0 {name=l32 lab=sn}
 C {lab_pin.sym} 800 130 0 0 {name=l33 lab=sp}
 T {bottom plate on the other source} 840 50 0 0 0.2 0.2 {}

@@ -392,7 +392,7 @@ The second attempt spent part of that bandwidth on gain after the input stage, w
    * - post-amplifier pair at 28 µm
      - 55.57 / 5.584
      - 2.62
-     - kept
+     - kept at first, then dropped for its supply rejection (below)
    * - post-amplifier pair at 32 µm
      - 55.77 / 5.441
      - 2.63
@@ -422,7 +422,7 @@ The second attempt spent part of that bandwidth on gain after the input stage, w
      - 2.96, 3.26
      - dropped, peaking at ff_cold_wcs
 
-The wider pair gains through its own gm at the same current, while longer loads slow the post-amplifier's output and a shorter R3 raises the zero, so the pair buys transimpedance at about half the cost in bandwidth. The kept design is the pair at 28 µm and C1A and C1B at 12.5 µm. It gives the figures below at the host's code (``ac``, ``noise`` and ``trim`` benches, ``build/runs/margin_ac``, ``margin_noise`` and ``margin_trim``).
+The wider pair gains through its own gm at the same current, while longer loads slow the post-amplifier's output and a shorter R3 raises the zero, so the pair buys transimpedance at about half the cost in bandwidth. The pair at 28 µm with C1A and C1B at 12.5 µm was kept at first. It gave the figures below at the host's code (``ac``, ``noise`` and ``trim`` benches, ``build/runs/margin_ac``, ``margin_noise`` and ``margin_trim``).
 
 .. list-table::
    :header-rows: 1
@@ -493,3 +493,5 @@ A third trim bit was estimated from the lever alone, with each code a length of 
 With eight codes the worst bandwidth is already the bound that no number of codes can pass. At 55.0 and 55.5 dBΩ that bound is ss_hot on its own, where the shortest code holding the transimpedance gives 6.05 and 5.98 GHz, and at 56.0 dBΩ it is the ss die at 100 °C with best-case passives. A third bit therefore buys about 0.1 GHz over four well-chosen lengths, about as much as the lever overstates a drawn code (0.25 dB and 0.1 GHz on code 3 at 33.7 µm), and was not built. Bandwidth at ss_hot has to come from the gain stages or the input stage.
 
 A fourth, smaller attempt took capacitance off fcg_out and the taps of R1 with the kept post-amplifier. The low-range switch M6 at 10 µm and 8 µm raised the worst bandwidth from 5.584 GHz to 5.628 and 5.673 GHz, but p1db_low at ss_cold fell from 1.38 mA to 1.19 mA and 0.99 mA (``compression`` bench, schematic, ``build/scratch/k_m6_10_comp`` and ``k_m6_8_comp``), so 8 µm breaks the row and 10 µm halves its margin for 0.8 % of bandwidth. MSA at 12 µm and 8 µm, and MSA at 12 µm with MSB at 16 µm, gave 5.592, 5.600 and 5.608 GHz, because their on-resistance lengthens codes 0 to 2 as much as their off capacitance shortens code 3 (code 2 at tt fell from 6.98 GHz to 6.68 GHz with MSA at 8 µm). Both were dropped, and M6, MSA and MSB keep their widths.
+
+The pair at 28 µm with C1A and C1B at 12.5 µm left little room elsewhere. The ``psrr`` bench gave −13.4 dB at ff_cold_wcs against the goal of −12 dB, the flatness of the high range fell to −1.55 dB at ss_hot, and the peaking of 2.62 dB at ff_cold_wcs left 0.38 dB of the peaking row for the extraction, which had added 0.33 dB there before. The ``ac`` and ``psrr`` benches were then run at the eight corners of ``signoff/arcrx.toml`` on three smaller steps (schematic, ``build/runs/x_24_10.5``, ``x_28_10.5`` and ``x_28_9.5``). The pair at 28 µm alone costs the supply rejection, not the capacitor: −13.6 dB and −14.0 dB at ff_cold with C1 at 10.5 µm and 9.5 µm, against −17.0 dB with the pair at 24 µm and C1 at 10.5 µm. The design now carries the pair at 24 µm and C1A and C1B at 10.5 µm. At the host's code it gives a worst zt_high of 55.30 dBΩ (ss_switch_wcs) and a worst bw_high of 5.484 GHz (ss_switch_bcs), peaking of 2.06 dB (ff_cold_wcs), psrr_db of −17.0 dB (ff_cold) and a flatness of −0.88 dB at ss_hot, while noise_high is 29.22 pA/√Hz at ss_hot, p1db_low 1.25 mA at ss_switch_bcs, loop_pm 76.9°, startup 26.3 µs and power 22.08 mW at tt (``noise``, ``compression``, ``loop``, ``startup``, ``prbs`` and ``trim`` at the eight corners, ``build/runs/y_checks``). The bandwidth goal of 5.5 GHz is not reached on the schematic at ss_switch_bcs, and extraction will take more.
