@@ -364,3 +364,134 @@ Trim windows short of 55 dBΩ and 5.5 GHz
 ----------------------------------------
 
 Over the temperature sweeps of every code at ss, 1.08 V with either passive corner (ac bench, schematic core, ``build/runs/sweep1``), every code that a host may hold meets the limits, with at worst 54.65 dBΩ and 5.31 GHz, both next to the switch point between codes 3 and 2. No threshold reaches 55 dBΩ and 5.5 GHz together there, and none at ss, 100 °C with best-case passives, where code 2 gives 55.99 dBΩ at 5.44 GHz and code 1 gives 54.01 dBΩ at 6.12 GHz. Codes 0 to 2 were lengthened by about 0.35 dB with code 3 unchanged (``build/runs/sweepA``), and the best thresholds then gave 54.70 dBΩ and 5.34 GHz, which was not worth the rerun of every bench. Steps of about 1 dB in place of the present 1.3 to 2.2 dB would need a third trim bit.
+
+Margin at the host's code
+-------------------------
+
+The goals hold the extracted core at the host's code to 55.0 dBΩ, 5.5 GHz and 31.5 pA/√Hz at every corner of ``signoff/arcrx.toml``. Extraction of the drawn core cost about 9 % of bandwidth and added about 5 % of noise at ss_hot, so the schematic core needs about 6.0 GHz and 30 pA/√Hz. Before the changes below the schematic core gave 54.96 dBΩ at ss_switch_wcs (code 0) and 5.43 GHz at ss_switch_bcs (code 3) as its worst figures at the host's code over ss_hot, ss_switch_wcs, ss_switch_bcs, ss_cold_bcs and tt. Unless another bench is named, every figure of this section is from the ``ac`` bench on the schematic core. Sweeps ran on scratch netlists under ``build/scratch`` with the code forced, and the kept design was measured with ``signoff sim signoff/arcrx.toml BENCH --schematic --out build/runs/margin_BENCH``.
+
+The first attempt moved the post-amplifier's equalizing zero down by enlarging the two cap_cmim halves C1A and C1B. At 9.5 µm by 9.5 µm the zero sat near 2.6 GHz at tt, and with best-case passives the response at ss_switch_bcs on code 3 showed no peaking at all, so the zero did little where the bandwidth was lowest. Squares of 10.5, 11.5, 12.5 and 13.5 µm took the worst bandwidth from 5.43 GHz to 5.56, 5.67, 5.74 and 5.80 GHz with the transimpedance unchanged within 0.03 dB. The peaking row at ff_cold_wcs, 2.12 dB from the replica path before, rose to 2.48 dB at 12.5 µm and to 2.79 dB at 13.5 µm as the signal path took over. The extracted core had peaked 2.41 dB there, so 12.5 µm (470 fF in all, zero near 1.5 GHz at tt) was kept. Note that the response at 100 MHz now lies 1.55 dB below that at 1 GHz at ss_hot (0.59 dB before), and zt_high is read at 100 MHz.
+
+The second attempt spent part of that bandwidth on gain after the input stage, with C1A and C1B at 12.5 µm. Each change is given with the worst transimpedance and bandwidth at the host's code and the largest peaking over the eight corners of the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Worst zt / bw (dBΩ / GHz)
+     - Peaking (dB)
+     - Outcome
+   * - none (C1 halves at 12.5 µm alone)
+     - 54.98 / 5.740
+     - 2.48
+     - reference
+   * - post-amplifier pair at 24 µm
+     - 55.31 / 5.688
+     - 2.57
+     - trade of about 0.25 dB of bandwidth a decibel
+   * - post-amplifier pair at 28 µm
+     - 55.57 / 5.584
+     - 2.62
+     - kept at first, then dropped for its supply rejection (below)
+   * - post-amplifier pair at 32 µm
+     - 55.77 / 5.441
+     - 2.63
+     - dropped, 2.6 % of bandwidth for 0.2 dB more than 28 µm
+   * - post-amplifier pair at 16 µm
+     - 54.46 / 5.741
+     - 2.34
+     - dropped, gain lost for no bandwidth
+   * - load pieces at 23 µm and 25 µm
+     - 55.56 / 5.558 and 56.07 / 5.375
+     - 2.29, 2.11
+     - dropped, about 0.5 dB of bandwidth a decibel
+   * - R3 at 28 µm
+     - 55.36 / 5.559
+     - 2.11
+     - dropped, as the loads
+   * - tails at 48 units, pair at 28 µm
+     - 55.81 / 5.490
+     - 2.76
+     - dropped, more current for a worse trade than the pair
+   * - buffer pair at 40 µm and 24 µm
+     - 55.66 / 4.969 and 53.90 / 6.115
+     - 2.13, 2.93
+     - dropped, the buffer's input loads the post-amplifier's output pole
+   * - C1 halves at 13.5 µm or 14.5 µm with the pair at 28 µm
+     - 55.58 / 5.658 and 55.59 / 5.711
+     - 2.96, 3.26
+     - dropped, peaking at ff_cold_wcs
+
+The wider pair gains through its own gm at the same current, while longer loads slow the post-amplifier's output and a shorter R3 raises the zero, so the pair buys transimpedance at about half the cost in bandwidth. The pair at 28 µm with C1A and C1B at 12.5 µm was kept at first. It gave the figures below at the host's code (``ac``, ``noise`` and ``trim`` benches, ``build/runs/margin_ac``, ``margin_noise`` and ``margin_trim``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - zt_high (dBΩ)
+     - bw_high (GHz)
+     - noise_high (pA/√Hz)
+     - Before
+   * - ss_hot
+     - 0
+     - 56.00
+     - 5.905
+     - 28.80
+     - 55.42 / 5.92 / 29.58
+   * - ss_switch_wcs
+     - 0
+     - 55.57
+     - 6.282
+     - 28.05
+     - 54.96 / 6.30 / 28.90
+   * - ss_switch_bcs
+     - 3
+     - 56.83
+     - 5.584
+     - 27.25
+     - 56.22 / 5.43 / 27.67
+   * - ss_cold_bcs
+     - 3
+     - 55.73
+     - 6.032
+     - 26.60
+     - 55.09 / 5.82 / 27.07
+   * - tt
+     - 2
+     - 58.11
+     - 6.979
+     - 24.34
+     - 57.52 / 7.13 / 24.76
+
+The codes that the host may also hold give 55.50 dBΩ and 6.295 GHz on code 2 at ss_switch_bcs, and 57.67 dBΩ and 5.871 GHz on code 1 at ss_switch_wcs. The other rows hold on the schematic: peaking 2.62 dB at ff_cold_wcs, p1db_low 1.38 mA at ss_cold (``build/runs/margin_compression``, ss_hot, ss_cold, tt and ff_cold), loop_pm 76.5° at ff_cold_wcs (``margin_loop``), startup 26.0 µs at ss_hot (``margin_startup``), psrr −13.4 dB at ff_cold_wcs (``margin_psrr``, tt, ss_hot and ff_cold_wcs), eye_high 80.1 % at ss_hot with no bit error, and 22.11 mW at tt (``margin_prbs``, 21.98 mW before). The worst bandwidth at the host's code stays 0.4 GHz short of the 6.0 GHz that the extraction needs, at ss_switch_bcs, where code 3 is still held with 1.8 dB of transimpedance to spare.
+
+The third attempt moved R1's pieces and the thresholds of the host's table. Every code was swept over 0 °C to 100 °C at ss and 1.08 V with either passive corner, with the kept post-amplifier (``build/scratch/tsweep``), and a sweep of R1_4 alone from 12 µm to 36 µm on code 0 gave R1's length as a continuous lever at 0, 40 and 100 °C with best-case passives and 0, 60 and 100 °C with worst-case passives (``build/scratch/lsweep``). Over the temperature sweep, the present lengths and thresholds give at worst 55.49 dBΩ and 5.53 GHz at the host's code, and no choice of thresholds raises that bandwidth with 55.0 dBΩ held, because code 2 gives 56.60 dBΩ at 5.53 GHz and code 1 54.66 dBΩ at 6.17 GHz on an ss die at 100 °C with best-case passives. Its monitor reads 1.03, about as an ss die at 0 °C with worst-case passives (1.01), which gives 1.5 dB more on code 1, so one code must serve both dies. Lengths chained from the lever for 55.5 dBΩ (codes of 31.6, 26.7, 24.2 and 15.4 µm, pieces of 4.9, 2.5, 8.8 and 15.4 µm, ``build/scratch/tsweep2``) with the best thresholds (0.790, 0.878, 1.058) gave 55.01 dBΩ and 5.77 GHz, and no threshold held 55.5 dBΩ. A set for 55.0 dBΩ from the lever (5.3, 2.4, 8.0 and 13.9 µm, ``build/scratch/tsweep3``) missed 55.0 dBΩ under every choice of thresholds (54.74 dBΩ and 5.60 GHz with the present ones). The drawn codes did not follow the lever, because a short piece is shorted by a PMOS whose on-resistance is about its own, so code 2 of ``tsweep2`` simulated 0.65 dB above a single piece of its length. The best set trades 0.48 dB of transimpedance for 0.24 GHz, about the rate of the post-amplifier's loads, leaves nothing of the 55.0 dBΩ goal for extraction and moves every switch point off the corners ss_switch_bcs and ss_switch_wcs, so it was dropped. R1 and the host's table are unchanged.
+
+A third trim bit was estimated from the lever alone, with each code a length of its own and the windows chained from the lowest monitor reading (0.770, ss_cold_bcs) to the highest (1.352, ss_hot), the longest code first and each window ended where its bandwidth falls to the floor. The worst transimpedance and bandwidth at the host's code are then reached at the switch points, and the codes that the host may hold across a threshold (hysteresis and three sigma of the monitor) stay well inside 54 dBΩ and 5.0 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Codes
+     - zt_high held at every switch point (dBΩ)
+     - Worst bw_high at the host's code (GHz)
+     - Held neighbours, worst zt / bw
+   * - 4, lengths retuned
+     - 55.0, 55.5, 56.0
+     - 5.95, 5.86, 5.72
+     - 54.85 / 5.86, 55.35 / 5.75, 55.80 / 5.62
+   * - 8
+     - 55.0, 55.5, 56.0
+     - 6.05, 5.97, 5.83
+     - 54.85 / 5.94, 55.32 / 5.86, 55.81 / 5.72
+   * - any number
+     - 55.0, 55.5, 56.0
+     - 6.05, 5.98, 5.84
+     - not computed
+
+With eight codes the worst bandwidth is already the bound that no number of codes can pass. At 55.0 and 55.5 dBΩ that bound is ss_hot on its own, where the shortest code holding the transimpedance gives 6.05 and 5.98 GHz, and at 56.0 dBΩ it is the ss die at 100 °C with best-case passives. A third bit therefore buys about 0.1 GHz over four well-chosen lengths, about as much as the lever overstates a drawn code (0.25 dB and 0.1 GHz on code 3 at 33.7 µm), and was not built. Bandwidth at ss_hot has to come from the gain stages or the input stage.
+
+A fourth, smaller attempt took capacitance off fcg_out and the taps of R1 with the kept post-amplifier. The low-range switch M6 at 10 µm and 8 µm raised the worst bandwidth from 5.584 GHz to 5.628 and 5.673 GHz, but p1db_low at ss_cold fell from 1.38 mA to 1.19 mA and 0.99 mA (``compression`` bench, schematic, ``build/scratch/k_m6_10_comp`` and ``k_m6_8_comp``), so 8 µm breaks the row and 10 µm halves its margin for 0.8 % of bandwidth. MSA at 12 µm and 8 µm, and MSA at 12 µm with MSB at 16 µm, gave 5.592, 5.600 and 5.608 GHz, because their on-resistance lengthens codes 0 to 2 as much as their off capacitance shortens code 3 (code 2 at tt fell from 6.98 GHz to 6.68 GHz with MSA at 8 µm). Both were dropped, and M6, MSA and MSB keep their widths.
+
+The pair at 28 µm with C1A and C1B at 12.5 µm left little room elsewhere. The ``psrr`` bench gave −13.4 dB at ff_cold_wcs against the goal of −12 dB, the flatness of the high range fell to −1.55 dB at ss_hot, and the peaking of 2.62 dB at ff_cold_wcs left 0.38 dB of the peaking row for the extraction, which had added 0.33 dB there before. The ``ac`` and ``psrr`` benches were then run at the eight corners of ``signoff/arcrx.toml`` on three smaller steps (schematic, ``build/runs/x_24_10.5``, ``x_28_10.5`` and ``x_28_9.5``). The pair at 28 µm alone costs the supply rejection, not the capacitor: −13.6 dB and −14.0 dB at ff_cold with C1 at 10.5 µm and 9.5 µm, against −17.0 dB with the pair at 24 µm and C1 at 10.5 µm. The design now carries the pair at 24 µm and C1A and C1B at 10.5 µm. At the host's code it gives a worst zt_high of 55.30 dBΩ (ss_switch_wcs) and a worst bw_high of 5.484 GHz (ss_switch_bcs), peaking of 2.06 dB (ff_cold_wcs), psrr_db of −17.0 dB (ff_cold) and a flatness of −0.88 dB at ss_hot, while noise_high is 29.22 pA/√Hz at ss_hot, p1db_low 1.25 mA at ss_switch_bcs, loop_pm 76.9°, startup 26.3 µs and power 22.08 mW at tt (``noise``, ``compression``, ``loop``, ``startup``, ``prbs`` and ``trim`` at the eight corners, ``build/runs/y_checks``). The bandwidth goal of 5.5 GHz is not reached on the schematic at ss_switch_bcs, and extraction will take more.
