@@ -24,17 +24,23 @@ set postamp {
     r3 {1 32.36 1}
     c1 {9.5 9.5}
 }
-set lowpass {
-    rf {0.5 178 6}
-    cf {36.5 36.5}
-    crep {4.5 4.5}
+# the replica's four R4 in parallel as one stripe
+set replica {
+    r4 {8 44 1}
+    crep {5.5 5.5}
 }
+
+# The replica is four copies of fcg, and lvs keeps each copy's g1, x, step and low_range_b
+# apart, so each copy is drawn whole. Letters b, c, e and f name the copies, a the signal path.
+set copies {b c e f}
+proc own {net letter} {expr {$letter eq "a" ? $net : "$net.$letter"}}
+proc side {letter} {expr {$letter eq "a" ? -1 : 1}}
 
 # Metal4 trunk pitch
 set pitch 0.6
 
 source layout/primitives.tcl
-pieces fcg postamp lowpass
+pieces fcg postamp replica
 begin core
 
 # matched rows of two-finger units
@@ -47,46 +53,76 @@ foreach {key group} {m1 fcg m2 fcg m3 fcg m12 postamp} {
     foreach {letter side} $sides($key) {
         set unit($key,$letter) [fet nmos $width($key) $len($key) 2 0 0 $contacts($key) $side]
     }
+    foreach letter $copies {set unit($key,$letter) $unit($key,b)}
+    # the pair interdigitated; in the input stages the signal's units in the middle
+    # and two replica copies on either side
     set order($key) d
-    for {set i 0} {$i < $nf / 4} {incr i} {append order($key) abba}
-    if {$nf % 4} {append order($key) ab}
+    if {$key eq "m12"} {
+        for {set i 0} {$i < $nf / 4} {incr i} {append order($key) abba}
+    } else {
+        foreach letter {b c a e f} {append order($key) [string repeat $letter [expr {$nf / 2}]]}
+    }
     append order($key) d
     set upitch($key) [expr {2 * $len($key) + 1.31}]
     set rowhalf($key) [expr {[string length $order($key)] * $upitch($key) / 2.0 + 0.45}]
 }
 set rowmax [tcl::mathfunc::max $rowhalf(m1) $rowhalf(m2) $rowhalf(m3) $rowhalf(m12)]
 
-# booster resistors in two columns a side, R3 to the left and R2 to the right, the signal's inside
-set column [expr {max([span fcg.r2], [span fcg.r3])}]
+# booster resistors in two columns a side, the signal's R3 west and R2 east, nearest the rows
 set inner [expr {$rowmax + 2.1}]
-set col1 [expr {$inner + 0.6 + $column / 2.0}]
-set col2 [expr {$col1 + $column + 1.0}]
-set outer [expr {$col2 + $column / 2.0 + 0.6}]
+array set columns {-1 {r3 {b c a} r2 {b c}} 1 {r2 {a e f} r3 {e f}}}
+foreach s {-1 1} {
+    set x [expr {$inner + 0.6}]
+    foreach {key letters} $columns($s) {
+        set w [span fcg.$key [llength $letters]]
+        set column($s,$key) [expr {$s * ($x + $w / 2.0)}]
+        set x [expr {$x + $w + 1.0}]
+    }
+    set outer($s) [expr {$x - 0.4}]
+}
 
 # Metal4 trunks outside the columns, inner to outer, with empty tracks beside the fast nets
-set x0 [expr {$outer + 1.0}]
 set trunks(-1) {in - vss sp - lrb vdd}
-set trunks(1) {ref - in - vss sn - lrb vdd}
+set trunks(1) {in - vss sn - lrb.b lrb.c lrb.e lrb.f vdd}
 foreach s {-1 1} {
     set k 0
     foreach net $trunks($s) {
-        set tx($s,$net) [expr {$s * ($x0 + $pitch * $k)}]
+        set tx($s,$net) [expr {$s * ($outer($s) + 1.0 + $pitch * $k)}]
         set ty($s,$net) {}
         incr k
     }
 }
 
-# Metal4 inside: fcg_out and fcg_rep down from R1, the signal's g1 and x over the outer
-# signal units of the block, the replica's beside it
-set r1x [expr {([lindex $piece(fcg.r1) 0] + 0.18) / 2.0}]
-set unitx [expr {1.5 * $upitch(m1)}]
-array set tx [list -1,out -$r1x 1,rep [expr {$unitx + 0.65}] \
-    -1,g1 -$unitx 1,g1 [expr {-$rowmax - 0.6}] -1,x $unitx 1,x [expr {$rowmax + 0.6}]]
-foreach key {-1,out 1,rep -1,g1 1,g1 -1,x 1,x} {set ty($key) {}}
+# Metal4 inside: fcg_out and fcg_ref down from R1 beside the axis, and over each path's units
+# its g1 (over the unit further out, the signal's west) and its x
+array set tx [list -1,out 0 1,rep $upitch(m1)]
+set ty(-1,out) {}
+set ty(1,rep) {}
+set n [string length $order(m3)]
+foreach letter {a b c e f} {
+    set found {}
+    for {set k 0} {$k < $n} {incr k} {
+        if {[string index $order(m3) $k] eq $letter} {lappend found [expr {($k - ($n - 1) / 2.0) * $upitch(m3)}]}
+    }
+    lassign $found west east
+    if {$letter ne "a" && $west > 0} {lassign [list $east $west] west east}
+    set s [side $letter]
+    foreach net {g1 x} x [list $west $east] {
+        set tx($s,[own $net $letter]) $x
+        set ty($s,[own $net $letter]) {}
+    }
+}
+# Metal5 heights of the resistor links, one for each net on a side
+array set rank {a 0 c 1 e 1 b 2 f 2}
+proc ylink {net letter} {
+    global rank y1 y3 width
+    set row [expr {$net eq "g1" ? $y1 - [gatey $width(m1)] : $y3 - [gatey $width(m3)]}]
+    expr {$row - 0.6 * (1 + $rank($letter))}
+}
 
-# matched rows: a the signal path (side -1), b the replica (side 1), d dummies
+# matched rows: a the signal path (side -1), the replica copies (side 1), d dummies
 proc matched {key y} {
-    global unit upitch order rowhalf width len
+    global unit upitch order rowmax width len
     set n [string length $order($key)]
     set p [expr {$len($key) + 0.38}]
     set yg [gatey $width($key)]
@@ -98,11 +134,11 @@ proc matched {key y} {
         lappend xs $letter $x
         # a dummy is tied to the ring on Metal1, all of it
         if {$letter eq "d"} {
-            set side [expr {$x < 0 ? -$rowhalf($key) : $rowhalf($key)}]
+            set side [expr {$x < 0 ? -$rowmax : $rowmax}]
             rect m1 [expr {$x < 0 ? $x + $p + 0.15 : $x - $p - 0.15}] [expr {$y - $yg - 0.2}] $side [expr {$y + $yg + 0.2}]
         }
     }
-    ring -$rowhalf($key) [expr {$y - $yg - 0.75}] $rowhalf($key) [expr {$y + $yg + 0.75}]
+    ring -$rowmax [expr {$y - $yg - 0.75}] $rowmax [expr {$y + $yg + 0.75}]
     return $xs
 }
 
@@ -154,31 +190,34 @@ set ty(1,outp) {}
 # sources on wide straps, because wiring on sp and sn adds to R3's degeneration
 lassign [strap m12 $yp $xs a -1 {out -1} {sp -1.35} {outn 1.35}] first last
 wide -1 sp [expr {$yp - 1.35}] 0.7 -1 [expr {$last + $len(m12) + 0.38}]
-lassign [strap m12 $yp $xs b 1 {ref 1} {sn -0.45} {outp 0.45}] first last
+lassign [strap m12 $yp $xs b 1 {rep 1} {sn -0.45} {outp 0.45}] first last
 wide 1 sn [expr {$yp - 0.45}] 0.6 0 [expr {$first - $len(m12) - 0.38}]
 wide -1 out [expr {$yp - [gatey $width(m12)]}] 0.7 -1 [expr {$tx(-1,out) - 0.3}] [expr {$tx(-1,out) + 0.3}]
 wide -1 outn [expr {$yp + 1.35}] 0.7 1 [expr {$tx(-1,outn) - 0.3}]
 wide 1 outp [expr {$yp + 0.45}] 0.7 1 [expr {$tx(1,outp) + 0.3}]
 
-# M1: gate g1, drain fcg_out or fcg_rep, source in or ref_in
+# M1: gate g1, drain fcg_out or fcg_ref, source in or ref_in
 set xs [matched m1 $y1]
 # the sources go straight out to the in trunks, which take their ports at this end
 lassign [strap m1 $y1 $xs a -1 {g1 -1} {in -1.1} {out 1.1}] first last
-strap m1 $y1 $xs b 1 {g1 1} {in -0.6} {rep -0.1}
+foreach letter $copies {
+    lassign [strap m1 $y1 $xs $letter 1 [list [own g1 $letter] 1] {in -0.2} {rep 0.3}] - end
+}
 set upper(-1) [wide -1 in [expr {$y1 - 1.1}] 0.7 1 [expr {$first - 0.4}]]
-# the replica's wide straps start beyond the signal's outer unit, because over its fingers
-# they would load the signal path
-set upper(1) [wide 1 in [expr {$y1 - 0.6}] 0.7 -1 [expr {$last + $len(m1) + 1.1}]]
-wide -1 out [expr {$y1 + 1.1}] 0.7 1 [expr {$tx(-1,out) - 0.3}] [expr {$tx(-1,out) + 0.3}]
+# the replica's wide strap starts beyond its outer unit, because over the fingers it
+# would load the paths
+set upper(1) [wide 1 in [expr {$y1 - 0.2}] 0.7 -1 [expr {$end + $len(m1) + 1.1}]]
+wide -1 out [expr {$y1 + 1.1}] 0.7 1 [expr {$tx(-1,out) - $upitch(m1) / 2.0}] [expr {$tx(-1,out) + $upitch(m1) / 2.0}]
 
 # M3: gate x, drain g1, source vss
 set xs [matched m3 $y3]
 strap m3 $y3 $xs a -1 {x -1} {- 0} {g1 0.8}
-strap m3 $y3 $xs b 1 {x 1} {- 0} {g1 -0.8}
+foreach letter $copies {
+    strap m3 $y3 $xs $letter 1 [list [own x $letter] 1] {- 0} [list [own g1 $letter] -0.8]
+}
 hwire m3 $y3 -$rowhalf(m3) $rowhalf(m3)
 foreach s {-1 1} {
     via 1 [expr {$s * $rowhalf(m3)}] $y3 3
-    # narrow by the row, where the replica's g1 strap ends
     hwire m3 $y3 [expr {$s * $rowhalf(m3)}] [expr {$s * ($rowhalf(m3) + 1.8)}] 0.7
     wide $s vss $y3 1.25 0 [expr {$s * ($rowhalf(m3) + 1.8)}]
 }
@@ -186,9 +225,14 @@ foreach s {-1 1} {
 # M2: gate vb, drain x, source in or ref_in
 set xs [matched m2 $y2]
 lassign [strap m2 $y2 $xs a -1 {- 1} {in -1.8} {x 1.8}] a1 a2
-lassign [strap m2 $y2 $xs b 1 {- 1} {in 0.6} {x -0.6}] b1 b2
+set units {}
+foreach letter $copies {
+    lappend units {*}[strap m2 $y2 $xs $letter 1 {- 1} {in 0.6} [list [own x $letter] -0.6]]
+}
+set b1 [tcl::mathfunc::min {*}$units]
+set b2 [tcl::mathfunc::max {*}$units]
 set lower(-1) [wide -1 in [expr {$y2 - 1.8}] 0.7 -1 [expr {$a1 - 0.4}]]
-set lower(1) [wide 1 in [expr {$y2 + 0.6}] 0.7 -1 [expr {$a2 + $len(m2) + 1.1}]]
+set lower(1) [wide 1 in [expr {$y2 + 0.6}] 0.7 -1 [expr {$b2 + $len(m2) + 1.1}]]
 
 # input node: each in trunk 1.2 um wide from its M2 strap up to its M1 strap and port,
 # with three columns of Via3 at both straps
@@ -200,36 +244,33 @@ foreach s {-1 1} {
         cutarray via3 $xt $yc 3 2
     }
 }
-hwire m3 [expr {$y2 + [gatey $width(m2)]}] [expr {min($a1, $b1)}] [expr {max($a2, $b2)}]
+hwire m3 [expr {$y2 + [gatey $width(m2)]}] $b1 $b2
 label_at vb m3 0 [expr {$y2 + [gatey $width(m2)]}]
 
-# R3: the g1 ends level with the gate straps of M1, the vdd ends at the far heads
-foreach {s x} [list -1 -$col1 1 -$col2] {
-    set near [expr {$y1 + $s * [gatey $width(m1)]}]
-    lassign [dict get [stripes fcg.r3 $x $near -1 "" 1] a] first last
-    headvia $first $near
-    hwire m3 $near $first $tx($s,g1)
-    set far [far fcg.r3 $near -1]
-    headvia $last $far
-    bus -1 vdd $far $last
-    lappend rows(-1) $near $far
-}
-
-# R2: both heads low, the x end level with its strap in M2
-foreach {s x near} [list -1 $col1 [expr {$y2 + 1.8}] 1 $col2 [expr {$y2 - 1.5}]] {
-    lassign [dict get [stripes fcg.r2 $x $near] a] first last
-    headvia $first $near
-    hwire m3 $near $tx($s,x) $first
-    if {$s > 0} {tap 1 x $near}
-    if {$s < 0} {
-        # one cut, as at the replica's head, to keep the two R2 alike
-        lead $last $near [expr {$near - 0.5}] 1
-        bus 1 vdd [expr {$near - 0.5}] $last
-    } else {
-        headvia $last $near
-        bus 1 vdd $near $last
+# R3 from the g1 ends level with M1's signal gate strap down to the vdd ends, R2 from both
+# ends low upwards; every g1 and x end rises to Metal5 and crosses to its trunk
+foreach s {-1 1} {
+    foreach {key letters} $columns($s) {
+        set pattern {}
+        foreach letter $letters {append pattern [string repeat $letter [lindex $piece(fcg.$key) 2]]}
+        set net [expr {$key eq "r3" ? "g1" : "x"}]
+        set dir [expr {$key eq "r3" ? -1 : 1}]
+        set near [expr {$key eq "r3" ? $y1 - [gatey $width(m1)] : $y2 - 3.0}]
+        set far [far fcg.$key $near $dir]
+        # R3 ends at the far heads, R2 at the near ones below a lead
+        set yv [expr {$key eq "r3" ? $far : $near - 0.5}]
+        set ends [stripes fcg.$key $column($s,$key) $near $dir $pattern]
+        set vdds {}
+        foreach letter $letters {
+            lassign [dict get $ends $letter] first last
+            headvia $first $near
+            link [side $letter] [own $net $letter] $first $near [ylink $net $letter]
+            if {$key eq "r3"} {headvia $last $far} else {lead $last $near $yv 1}
+            lappend vdds $last
+        }
+        bus $s vdd $yv {*}$vdds
+        lappend rows($s) $near $far
     }
-    lappend rows(1) $near [far fcg.r2 $near]
 }
 
 # column rings, tied with the row rings to vss below the block on a wide strap that also
@@ -237,7 +278,7 @@ foreach {s x near} [list -1 $col1 [expr {$y2 + 1.8}] 1 $col2 [expr {$y2 - 1.5}]]
 set bottom [expr {$y2 - [gap m2]}]
 foreach s {-1 1} {
     set low($s) [expr {[tcl::mathfunc::min {*}$rows($s)] - 1.0}]
-    ring [expr {min($s * $inner, $s * $outer)}] $low($s) [expr {max($s * $inner, $s * $outer)}] [expr {[tcl::mathfunc::max {*}$rows($s)] + 1.0}]
+    ring [expr {min($s * $inner, $s * $outer($s))}] $low($s) [expr {max($s * $inner, $s * $outer($s))}] [expr {[tcl::mathfunc::max {*}$rows($s)] + 1.0}]
     set bottom [expr {min($bottom, $low($s))}]
 }
 set yvss [expr {$bottom - 1.8}]
@@ -250,31 +291,46 @@ foreach s {-1 1} {
 }
 set y [expr {$yvss - 0.6}]
 
-# loads from vdd above the pair: R1 of both paths side by side on the axis, M6 beside them,
-# the post-amplifier loads and Rf further out
-set head [expr {$yp + [gap m12] + 4.0}]
+# loads from vdd above the pair: the five R1 side by side on the axis with the signal's in
+# the middle, M6 of each path beside them, then the post-amplifier loads and Crep
+set head [expr {$yp + [gap m12] + 5.5}]
 set yvdd [expr {$head - 0.5}]
-set ends [stripes fcg.r1 0 $head 1 ab]
-headvia -$r1x $head
-hwire m3 $head [expr {-$r1x - 0.6}] -$r1x
+set ends [stripes fcg.r1 0 $head 1 bcaef]
+foreach letter {a b c e f} {
+    set r1($letter) [lindex [dict get $ends $letter] 0]
+    headvia $r1($letter) $head
+}
+rect m3 -0.15 [expr {$head - 0.1}] 0.15 [expr {$head + 0.5}]
 tap -1 out $head
-headvia $r1x $head
-hwire m3 $head $r1x $tx(1,rep)
+hwire m3 $head $r1(e) $tx(1,rep)
 tap 1 rep $head
+hwire m3 $head $r1(b) $r1(c)
+# the replica's heads meet over the signal's on Metal5
+foreach letter {c e} {via 3 $r1($letter) $head 5}
+hwire m5 $head $r1(c) $r1(e)
 set top [far fcg.r1 $head]
-set xv [expr {-$r1x - 1.05}]
-headvia -$r1x $top
-headvia $r1x $top
-foreach x [list -$r1x $r1x] {headrow $x $top 1 1}
-hwire m3 $top [expr {$xv - 0.26}] $r1x
+set xv [expr {$r1(b) - 1.05}]
+foreach letter {a b c e f} {
+    headvia $r1($letter) $top
+    headrow $r1($letter) $top 1 1
+}
+hwire m3 $top [expr {$xv - 0.26}] $r1(f)
 
 lassign [fingering fcg m6] wf6 l6 nf6
 set y6 0.6
 set c6 [fet pmos $wf6 $l6 $nf6 1 0 20]
 lassign [halfsize $c6] h6 v6
 set ysw [expr {$yvdd + $v6 - 0.46}]
-foreach {s net} {-1 out 1 rep} {
-    set x6 [expr {$s * (2.2 + $h6)}]
+set start [expr {$r1(f) + 1.86}]
+set switches [list -1 a [expr {-$start - $h6}]]
+set k 0
+foreach letter $copies {
+    lappend switches 1 $letter [expr {$start + $h6 + $k * (2 * $h6 + 1.2)}]
+    incr k
+}
+set k 0
+foreach {s letter x6} $switches {
+    set net [expr {$s < 0 ? "out" : "rep"}]
     set cols6 [columns $x6 $nf6 $l6]
     place $c6 $x6 $ysw
     foreach col [list [lindex $cols6 0] [lindex $cols6 end]] {
@@ -286,15 +342,17 @@ foreach {s net} {-1 out 1 rep} {
     bus $s $net [expr {$ysw - $y6}] [lindex $cols6 1]
     foreach dx [list [expr {0.46 - $h6}] [expr {$h6 - 0.46}]] {via 1 [expr {$x6 + $dx}] $yvdd 3}
 
-    # low_range_b to the gate, down beside M6
-    set xj [expr {$s * (2.2 + 2 * $h6 + 0.5)}]
+    # low_range_b to the gate, down beside M6, one height for each copy
+    set xj [expr {$x6 + $s * ($h6 + 0.5)}]
     set yg6 [expr {$ysw + [gatey $wf6]}]
+    set yj [expr {$head - 3.0 - ($s > 0 ? 0.6 * $k : 0)}]
     gatevia $x6 $yg6 $l6
     hwire m3 $yg6 $x6 $xj
     via 3 $xj $yg6
-    vwire m4 $xj [expr {$head - 3.0}] $yg6
-    via 3 $xj [expr {$head - 3.0}]
-    bus $s lrb [expr {$head - 3.0}] $xj
+    vwire m4 $xj $yj $yg6
+    via 3 $xj $yj
+    bus $s [own lrb $letter] $yj $xj
+    if {$s > 0} {incr k}
 }
 # vdd to R1 on a wide Metal4 strap of its own, straight from the vdd strap
 via 3 $xv [expr {$ysw + $y6}]
@@ -303,7 +361,7 @@ foreach yv [list $yvdd $top] {
     foreach dx {-0.205 0.205} {cut via3 [expr {$xv + $dx}] $yv}
 }
 
-set xl [expr {2.2 + 2 * $h6 + 1.2 + [span postamp.r12] / 2.0}]
+set xl [expr {$start + 8 * $h6 + 3 * 1.2 + 1.7 + [span postamp.r12] / 2.0}]
 foreach {s net} {-1 outn 1 outp} {
     lassign [dict get [stripes postamp.r12 [expr {$s * $xl}] $head] a] west east
     if {$s > 0} {lassign [list $east $west] west east}
@@ -312,35 +370,31 @@ foreach {s net} {-1 outn 1 outp} {
     lead $west $head $yvdd
     set edge($s) [expr {$s * ($xl + [span postamp.r12] / 2.0 + 0.6)}]
 }
-set xf [expr {$xl + [span postamp.r12] / 2.0 + 1.0 + [span lowpass.rf] / 2.0}]
-lassign [dict get [stripes lowpass.rf $xf $head] a] west east
-lead $west $head [expr {$head - 2.5}]
-bus 1 rep [expr {$head - 2.5}] $west
-lead $east $head [expr {$head - 2.0}]
-bus 1 ref [expr {$head - 2.0}] $east
-set edge(1) [expr {$xf + [span lowpass.rf] / 2.0 + 0.6}]
+
+# Crep beyond the outp load, its top plate down to fcg_ref, its bottom plate to the ring
+lassign [size replica crep] w l
+set xc [expr {$xl + [span postamp.r12] / 2.0 + 1.6 + $w / 2.0}]
+set edge(1) [expr {$xc + $w / 2.0 + 0.57}]
+set yr [expr {$head + $w / 2.0 + 1.0}]
+place [cmim $w $l] $xc $yr
+set yv [expr {$head - 1.6}]
+set xb [expr {$xc - $w / 2.0 + 1.02}]
+via 3 $xb [expr {$yv - 0.9}] 5
+rect m5 [expr {$xb - 0.5}] [expr {$yv - 1.3}] [expr {$xb + 0.5}] [expr {$yv + 0.5}]
+rect via5 [expr {$xb - 0.31}] [expr {$yv - 0.31}] [expr {$xb + 0.31}] [expr {$yv + 0.31}]
+rect m6 [expr {$xb - 0.84}] [expr {$yv - 0.84}] [expr {$xb + 0.84}] [expr {$yr + $w / 2.0 - 0.2}]
+bus 1 rep [expr {$yv - 0.9}] $xb
+via 1 $edge(1) $yr 5
 
 hwire m3 $yvdd $tx(-1,vdd) $tx(1,vdd) 0.3
 tap -1 vdd $yvdd
 tap 1 vdd $yvdd
 label_at vdd m3 0 $yvdd
-set tallest [tcl::mathfunc::max [lindex $piece(fcg.r1) 1] [lindex $piece(postamp.r12) 1] [lindex $piece(lowpass.rf) 1]]
-ring $edge(-1) [expr {$head - 1.8}] $edge(1) [expr {$head + $tallest + 1.4}]
+set tallest [tcl::mathfunc::max [lindex $piece(fcg.r1) 1] [lindex $piece(postamp.r12) 1]]
+ring $edge(-1) [expr {$head - 1.8}] $edge(1) [expr {$head + $tallest + 2.0}]
 bus -1 vss [expr {$head - 3.5}] $edge(-1)
 via 1 $edge(-1) [expr {$head - 3.5}] 3
 vwire m1 $edge(-1) [expr {$head - 3.5}] [expr {$head - 1.8}] 0.16
-
-# replica load over the middle of Rf, top plate down to Rf's fcg_rep head, bottom plate to the ring
-lassign [size lowpass crep] w l
-set yr [expr {$head + [lindex $piece(lowpass.rf) 1] / 2.0}]
-place [cmim $w $l] $xf $yr
-set yv [expr {$head - 1.6}]
-set xb [expr {$xf - $w / 2.0 + 1.02}]
-via 3 $west [expr {$yv - 0.9}] 5
-rect m5 [expr {$west - 0.5}] [expr {$yv - 1.3}] [expr {$xb + 0.5}] [expr {$yv + 0.5}]
-rect via5 [expr {$xb - 0.31}] [expr {$yv - 0.31}] [expr {$xb + 0.31}] [expr {$yv + 0.31}]
-rect m6 [expr {$xb - 0.84}] [expr {$yv - 0.84}] [expr {$xb + 0.84}] [expr {$yr + $w / 2.0 - 0.2}]
-via 1 $edge(1) $yr 5
 
 set ycaps $y
 # tails of the post-amplifier, mirrored about the axis, each in two stacked halves
@@ -370,7 +424,8 @@ vwire m4 0 {*}$gates
 label_at nb_pa m3 0 [lindex $gates 0]
 set y [expr {$y - 0.5}]
 
-# DC sinks M5, M7 that switches R5 in, and the range inverter M8 and M9 at the ends
+# DC sinks M5, M7 that switches R5 in, and the range inverter M8 and M9 at the ends; the
+# signal's west and the replica's first copy east, its other copies east in the rows below
 lassign [fingering fcg m5] wf5 l5 nf5
 lassign [fingering fcg m7] wf7 l7 nf7
 lassign [fingering fcg m8] wf8 l8 nf8
@@ -384,60 +439,76 @@ lassign [halfsize $c7] h7 v7
 lassign [halfsize $c8] h8 v8
 lassign [halfsize $c9] h9 v9
 set v [expr {max($v5, $v7) + 0.5}]
-set ys [expr {$y - $v}]
-set ylr [expr {$ys - [gatey $wf7]}]
-set yinv [expr {$ylr - [gatey $wf8]}]
-foreach {s gate} {-1 ctrl 1 sink_ref} {
-    set x7 [expr {$s * ($h7 + 0.3)}]
-    set x5 [expr {$s * (2 * $h7 + 0.9 + $h5)}]
-    set cols5 [columns $x5 $nf5 $l5]
-    set cols7 [columns $x7 $nf7 $l7]
-    place $c7 $x7 $ys
-    place $c5 $x5 $ys
-    fingers $x7 $ys $nf7 $l7 0 -0.45
-    fingers $x5 $ys $nf5 $l5 0 0.45 1
-    bus $s in [expr {$ys + 0.45}] [lindex $cols5 1] [lindex $cols5 end-1]
-    set rings {}
-    foreach x [list $x7 $x5] h [list $h7 $h5] {lappend rings [expr {$x - $h + 0.46}] [expr {$x + $h - 0.46}]}
-    foreach x $rings {via 1 $x $ys 3}
-    bus $s vss $ys {*}$rings
-    gatevia $x5 [expr {$ys + [gatey $wf5]}] $l5
-    hwire m3 [expr {$ys + [gatey $wf5]}] [lindex $cols5 0] [lindex $cols5 end]
-    label_at $gate m3 $x5 [expr {$ys + [gatey $wf5]}]
-    gatevia $x7 $ylr $l7
-    hwire m3 [expr {$ys - 0.45}] [lindex $cols7 1] [lindex $cols7 end-1]
-    set step($s) [lindex $cols7 [expr {$s < 0 ? 1 : "end-1"}]]
+set offsets [list [expr {$h7 + 0.3}] [expr {2 * $h7 + 0.9 + $h5}] \
+    [expr {2 * $h7 + 2 * $h5 + 1.9 + $h8}] [expr {2 * $h7 + 2 * $h5 + 2 * $h8 + 2.7 + $h9}]]
+set joins {}
+foreach group {{-1 a ctrl 1 b sink_ref} {1 c sink_ref} {1 e sink_ref} {1 f sink_ref}} {
+    set ys [expr {$y - $v}]
+    set ylr [expr {$ys - [gatey $wf7]}]
+    set yinv [expr {$ylr - [gatey $wf8]}]
+    set ends {}
+    foreach {s letter gate} $group {
+        lassign [lmap offset $offsets {expr {$s * $offset}}] x7 x5 x8 x9
+        set cols5 [columns $x5 $nf5 $l5]
+        set cols7 [columns $x7 $nf7 $l7]
+        place $c7 $x7 $ys
+        place $c5 $x5 $ys
+        fingers $x7 $ys $nf7 $l7 0 -0.45
+        fingers $x5 $ys $nf5 $l5 0 0.45 1
+        bus $s in [expr {$ys + 0.45}] [lindex $cols5 1] [lindex $cols5 end-1]
+        set rings {}
+        foreach x [list $x7 $x5] h [list $h7 $h5] {lappend rings [expr {$x - $h + 0.46}] [expr {$x + $h - 0.46}]}
+        foreach x $rings {via 1 $x $ys 3}
+        bus $s vss $ys {*}$rings
+        gatevia $x5 [expr {$ys + [gatey $wf5]}] $l5
+        hwire m3 [expr {$ys + [gatey $wf5]}] [lindex $cols5 0] [lindex $cols5 end]
+        label_at $gate m3 $x5 [expr {$ys + [gatey $wf5]}]
+        gatevia $x7 $ylr $l7
+        hwire m3 [expr {$ys - 0.45}] [lindex $cols7 1] [lindex $cols7 end-1]
+        set step($letter) [list [lindex $cols7 [expr {$s < 0 ? 1 : "end-1"}]] [expr {$ys - 0.45}]]
 
-    set x8 [expr {$s * (2 * $h7 + 2 * $h5 + 1.9 + $h8)}]
-    set x9 [expr {$s * (2 * $h7 + 2 * $h5 + 2 * $h8 + 2.7 + $h9)}]
-    set cols8 [columns $x8 $nf8 $l8]
-    set cols9 [columns $x9 $nf9 $l9]
-    place $c8 $x8 $yinv
-    place $c9 $x9 $yinv
-    foreach {x cols h wf} [list $x8 $cols8 $h8 $wf8 $x9 [lindex $cols9 [expr {$s < 0 ? 0 : "end"}]] $h9 $wf9] {
-        foreach col [list [lindex $cols 0] [lindex $cols end]] {
-            set side [expr {$col < $x ? $x - $h + 0.46 : $x + $h - 0.46}]
-            rect m1 $col [expr {$yinv - $wf / 2.0 + 0.25}] $side [expr {$yinv + $wf / 2.0 - 0.25}]
+        set cols8 [columns $x8 $nf8 $l8]
+        set cols9 [columns $x9 $nf9 $l9]
+        place $c8 $x8 $yinv
+        place $c9 $x9 $yinv
+        foreach {x cols h wf} [list $x8 $cols8 $h8 $wf8 $x9 [lindex $cols9 [expr {$s < 0 ? 0 : "end"}]] $h9 $wf9] {
+            foreach col [list [lindex $cols 0] [lindex $cols end]] {
+                set side [expr {$col < $x ? $x - $h + 0.46 : $x + $h - 0.46}]
+                rect m1 $col [expr {$yinv - $wf / 2.0 + 0.25}] $side [expr {$yinv + $wf / 2.0 - 0.25}]
+            }
         }
+        set inner9 [lindex $cols9 [expr {$s < 0 ? "end" : 0}]]
+        via 2 $inner9 [expr {$yinv + 0.21}]
+        via 2 [lindex $cols8 1] [expr {$yinv + 0.21}]
+        bus $s [own lrb $letter] [expr {$yinv + 0.21}] $inner9 [lindex $cols8 1]
+        via 1 [expr {$x9 + $s * ($h9 - 0.46)}] [expr {$yinv - 0.21}] 3
+        bus $s vss [expr {$yinv - 0.21}] [expr {$x9 + $s * ($h9 - 0.46)}]
+        via 1 [expr {$x8 - $s * ($h8 - 0.46)}] [expr {$yinv - 0.63}] 3
+        bus $s vdd [expr {$yinv - 0.63}] [expr {$x8 - $s * ($h8 - 0.46)}]
+        gatevia $x8 $ylr $l8
+        gatevia $x9 $ylr $l9
+        rect m2 [expr {$x9 - 0.355}] [expr {$yinv - [gatey $wf9] - 0.145}] [expr {$x9 + 0.355}] [expr {$yinv - [gatey $wf9] + 0.145}]
+        lappend ends [expr {$x7 - $s * 0.4}] $x9
     }
-    set inner9 [lindex $cols9 [expr {$s < 0 ? "end" : 0}]]
-    via 2 $inner9 [expr {$yinv + 0.21}]
-    via 2 [lindex $cols8 1] [expr {$yinv + 0.21}]
-    bus $s lrb [expr {$yinv + 0.21}] $inner9 [lindex $cols8 1]
-    via 1 [expr {$x9 + $s * ($h9 - 0.46)}] [expr {$yinv - 0.21}] 3
-    bus $s vss [expr {$yinv - 0.21}] [expr {$x9 + $s * ($h9 - 0.46)}]
-    via 1 [expr {$x8 - $s * ($h8 - 0.46)}] [expr {$yinv - 0.63}] 3
-    bus $s vdd [expr {$yinv - 0.63}] [expr {$x8 - $s * ($h8 - 0.46)}]
-    gatevia $x8 $ylr $l8
-    gatevia $x9 $ylr $l9
-    rect m2 [expr {$x9 - 0.355}] [expr {$yinv - [gatey $wf9] - 0.145}] [expr {$x9 + 0.355}] [expr {$yinv - [gatey $wf9] + 0.145}]
-    set edge($s) $x9
+    hwire m3 $ylr [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
+    lappend joins [expr {$ys + [gatey $wf5]}] $ylr
+    set y [expr {min($ys - $v, $yinv - $v8) - 1.0}]
 }
-hwire m3 $ylr $edge(-1) $edge(1)
-label_at low_range m3 0 $ylr
-set y [expr {$ys - $v}]
+label_at low_range m3 0 [lindex $joins 1]
 
-# input resistors R5 and R4 beside the post-amplifier's R3, one piece each
+# sink_ref and low_range of the copies' rows joined on Metal4 over M5 and M9
+foreach {offset} [list [lindex $offsets 1] [lindex $offsets 3]] index {0 1} {
+    set heights {}
+    foreach {gate range} $joins {
+        set yj [expr {$index ? $range : $gate}]
+        via 3 $offset $yj
+        lappend heights $yj
+    }
+    vwire m4 $offset [tcl::mathfunc::min {*}$heights] [tcl::mathfunc::max {*}$heights]
+}
+
+# input resistors beside the post-amplifier's R3, one piece each: the signal's R5 and R4 west,
+# the copies' R5 and the replica's R4 east
 set tallest [tcl::mathfunc::max [lindex $piece(fcg.r4) 1] [lindex $piece(fcg.r5) 1] [lindex $piece(postamp.r3) 1]]
 set head [expr {$y - $tallest - 1.6}]
 set ytop [expr {$head + $tallest + 1.4}]
@@ -447,26 +518,31 @@ wide -1 sp [expr {$head - 1.0}] 0.7 1 -0.35 0.35
 set far [far postamp.r3 $head]
 lead 0 $far [expr {$far + 1.0}]
 wide 1 sn [expr {$far + 1.0}] 0.7 -1 -0.35 0.35
-set x5 [expr {[span postamp.r3] / 2.0 + 1.0 + [span fcg.r5] / 2.0}]
-set x4 [expr {$x5 + [span fcg.r5] / 2.0 + 1.0 + [span fcg.r4] / 2.0}]
-foreach s {-1 1} {
-    set x [expr {$s * $x5}]
-    stripes fcg.r5 $x $head
-    set far [far fcg.r5 $head]
-    headvia $x $far
-    hwire m3 $far [expr {$x - 0.3}] [expr {$x + 0.3}]
-    via 3 $x $far
-    vwire m4 $x $far [expr {$ys - 0.45}]
-    via 3 $x [expr {$ys - 0.45}]
-    hwire m3 [expr {$ys - 0.45}] $step($s) $x
-    lead $x $head [expr {$head - 1.5}]
-    set x [expr {$s * $x4}]
-    stripes fcg.r4 $x $head
-    lead $x $head [expr {$head - 1.5}]
-    bus $s in [expr {$head - 1.5}] $x [expr {$s * $x5}]
-    vwire m2 $x [far fcg.r4 $head] $ytop
-    via 1 $x $ytop 2
-    set edge($s) [expr {$s * ($x4 + [span fcg.r4] / 2.0 + 0.6)}]
+foreach s {-1 1} letters [list a $copies] r4 {fcg.r4 replica.r4} {
+    set x [expr {[span postamp.r3] / 2.0 + 1.0}]
+    set taps {}
+    foreach letter $letters {
+        set xr [expr {$s * ($x + [span fcg.r5] / 2.0)}]
+        stripes fcg.r5 $xr $head
+        set far [far fcg.r5 $head]
+        headvia $xr $far
+        hwire m3 $far [expr {$xr - 0.3}] [expr {$xr + 0.3}]
+        via 3 $xr $far
+        lassign $step($letter) xs ystep
+        vwire m4 $xr $far $ystep
+        via 3 $xr $ystep
+        hwire m3 $ystep $xs $xr
+        lead $xr $head [expr {$head - 1.5}]
+        lappend taps $xr
+        set x [expr {$x + [span fcg.r5] + 1.0}]
+    }
+    set xr [expr {$s * ($x + [span $r4] / 2.0)}]
+    stripes $r4 $xr $head
+    lead $xr $head [expr {$head - 1.5}]
+    bus $s in [expr {$head - 1.5}] $xr {*}$taps
+    vwire m2 $xr [far $r4 $head] $ytop
+    via 1 $xr $ytop 2
+    set edge($s) [expr {$s * ($x + [span $r4] + 0.6)}]
 }
 ring $edge(-1) [expr {$head - 1.0}] $edge(1) $ytop
 bus -1 vss [expr {$head - 2.5}] $edge(-1)
@@ -486,25 +562,10 @@ uplink -1 sp [expr {-$w / 2.0 + 0.2}] $ya
 downlink 1 sn $plate $ya
 uplink 1 sn [expr {$w / 2.0 - 0.2}] $yb
 downlink -1 sp -$plate $yb
-set below [expr {$yb - $plate - 3.6}]
-
-# replica low-pass capacitor over the input resistors, its top plate up to fcg_ref
-lassign [size lowpass cf] w l
-set plate [expr {$w / 2.0 + 0.6}]
-set yc [expr {min($head + $tallest / 2.0, $below - $plate)}]
-set ytop [expr {$yc + $plate}]
-set xt $tx(1,ref)
-place [cmim $w $l] 0 $yc
-rect m6 [expr {$xt - 0.82}] [expr {$yc + $w / 2.0 - 0.3}] [expr {$xt + 0.82}] [expr {$ytop + 2.6}]
-rect m5 [expr {$xt - 0.5}] [expr {$ytop + 0.9}] [expr {$xt + 0.5}] [expr {$ytop + 2.7}]
-rect via5 [expr {$xt - 0.31}] [expr {$ytop + 1.59}] [expr {$xt + 0.31}] [expr {$ytop + 2.21}]
-via 4 $xt [expr {$ytop + 1.1}]
-extend 1 ref [expr {$ytop + 1.1}]
-downlink 1 vdd $plate [expr {$yc - 2.0}]
 
 # trunks and ports, the supply and source trunks widened into the free tracks beside them
 draw_trunks {-1,vdd {-0.4 1.0} 1,vdd {0.4 1.0} -1,vss {0 0.4} 1,vss {0 0.4} -1,sp {-0.3 0.8} 1,sn {0.3 0.8}}
-foreach {s net name} {-1 in in 1 in ref_in -1 outn outn 1 outp outp -1 vss vss -1 out fcg_out 1 rep fcg_rep 1 ref fcg_ref} {
+foreach {s net name} {-1 in in 1 in ref_in -1 outn outn 1 outp outp -1 vss vss -1 out fcg_out 1 rep fcg_ref} {
     label_at $name m4 $tx($s,$net) [lindex $ty($s,$net) 0]
 }
 

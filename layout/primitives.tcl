@@ -341,3 +341,15 @@ proc downlink {s net x y} {
     via 4 $xt $y
     extend $s $net $y
 }
+
+# a point on Metal3 to its trunk: up to Metal4, along it to yl, then across on Metal5
+proc link {s net x y yl} {
+    global tx
+    hwire m3 $y [expr {$x - 0.3}] [expr {$x + 0.3}]
+    via 3 $x $y
+    vwire m4 $x $y $yl
+    via 4 $x $yl
+    hwire m5 $yl $x $tx($s,$net)
+    via 4 $tx($s,$net) $yl
+    extend $s $net $yl
+}
