@@ -68,14 +68,15 @@ foreach {key group} {m1 fcg m2 fcg m3 fcg m12 postamp} {
 }
 set rowmax [tcl::mathfunc::max $rowhalf(m1) $rowhalf(m2) $rowhalf(m3) $rowhalf(m12)]
 
-# booster resistors in two columns a side, the signal's R3 west and R2 east, nearest the rows
+# booster resistors in columns beside the rows: the signal's R3 west and R2 east nearest the
+# rows, each alone, then the copies' R3 and R2
 set inner [expr {$rowmax + 2.1}]
-array set columns {-1 {r3 {b c a} r2 {b c}} 1 {r2 {a e f} r3 {e f}}}
+array set resistors {-1 {r3 a r3 {b c} r2 {b c}} 1 {r2 a r2 {e f} r3 {e f}}}
 foreach s {-1 1} {
     set x [expr {$inner + 0.6}]
-    foreach {key letters} $columns($s) {
+    foreach {key letters} $resistors($s) {
         set w [span fcg.$key [llength $letters]]
-        set column($s,$key) [expr {$s * ($x + $w / 2.0)}]
+        set column($s,$key,$letters) [expr {$s * ($x + $w / 2.0)}]
         set x [expr {$x + $w + 1.0}]
     }
     set outer($s) [expr {$x - 0.4}]
@@ -95,7 +96,7 @@ foreach s {-1 1} {
 
 # Metal4 inside: fcg_out and fcg_ref down from R1 beside the axis, and over each path's units
 # its g1 (over the unit further out, the signal's west) and its x
-array set tx [list -1,out 0 1,rep $upitch(m1)]
+array set tx [list -1,out 0 1,rep [expr {2 * $upitch(m1)}]]
 set ty(-1,out) {}
 set ty(1,rep) {}
 set n [string length $order(m3)]
@@ -112,12 +113,12 @@ foreach letter {a b c e f} {
         set ty($s,[own $net $letter]) {}
     }
 }
-# Metal5 heights of the resistor links, one for each net on a side
-array set rank {a 0 c 1 e 1 b 2 f 2}
+# Metal5 heights of the copies' resistor links, one for each net on a side
+array set rank {c 0 e 0 b 1 f 1}
 proc ylink {net letter} {
     global rank y1 y3 width
     set row [expr {$net eq "g1" ? $y1 - [gatey $width(m1)] : $y3 - [gatey $width(m3)]}]
-    expr {$row - 0.6 * (1 + $rank($letter))}
+    expr {$row - 0.6 - 1.2 * $rank($letter)}
 }
 
 # matched rows: a the signal path (side -1), the replica copies (side 1), d dummies
@@ -248,23 +249,28 @@ hwire m3 [expr {$y2 + [gatey $width(m2)]}] $b1 $b2
 label_at vb m3 0 [expr {$y2 + [gatey $width(m2)]}]
 
 # R3 from the g1 ends level with M1's signal gate strap down to the vdd ends, R2 from both
-# ends low upwards; every g1 and x end rises to Metal5 and crosses to its trunk
+# ends low upwards; the signal's g1 and x ends cross to their straps on Metal3, the copies'
+# rise to Metal5 and cross to their trunks
 foreach s {-1 1} {
-    foreach {key letters} $columns($s) {
+    foreach {key letters} $resistors($s) {
         set pattern {}
         foreach letter $letters {append pattern [string repeat $letter [lindex $piece(fcg.$key) 2]]}
         set net [expr {$key eq "r3" ? "g1" : "x"}]
         set dir [expr {$key eq "r3" ? -1 : 1}]
-        set near [expr {$key eq "r3" ? $y1 - [gatey $width(m1)] : $y2 - 3.0}]
+        set near [expr {$key eq "r3" ? $y1 - [gatey $width(m1)] : $y2 + ($letters eq "a" ? 1.8 : -3.0)}]
         set far [far fcg.$key $near $dir]
         # R3 ends at the far heads, R2 at the near ones below a lead
         set yv [expr {$key eq "r3" ? $far : $near - 0.5}]
-        set ends [stripes fcg.$key $column($s,$key) $near $dir $pattern]
+        set ends [stripes fcg.$key $column($s,$key,$letters) $near $dir $pattern]
         set vdds {}
         foreach letter $letters {
             lassign [dict get $ends $letter] first last
             headvia $first $near
-            link [side $letter] [own $net $letter] $first $near [ylink $net $letter]
+            if {$letter eq "a"} {
+                hwire m3 $near $first $tx(-1,$net)
+            } else {
+                link 1 [own $net $letter] $first $near [ylink $net $letter]
+            }
             if {$key eq "r3"} {headvia $last $far} else {lead $last $near $yv 1}
             lappend vdds $last
         }
@@ -292,7 +298,8 @@ foreach s {-1 1} {
 set y [expr {$yvss - 0.6}]
 
 # loads from vdd above the pair: the five R1 side by side on the axis with the signal's in
-# the middle, M6 of each path beside them, then the post-amplifier loads and Crep
+# the middle, the signal's M6 and the post-amplifier loads beside them, then the copies' M6
+# and Crep
 set head [expr {$yp + [gap m12] + 5.5}]
 set yvdd [expr {$head - 0.5}]
 set ends [stripes fcg.r1 0 $head 1 bcaef]
@@ -321,12 +328,14 @@ set y6 0.6
 set c6 [fet pmos $wf6 $l6 $nf6 1 0 20]
 lassign [halfsize $c6] h6 v6
 set ysw [expr {$yvdd + $v6 - 0.46}]
+# the signal's M6 west, the copies' beyond the outp load
 set start [expr {$r1(f) + 1.86}]
+set xl [expr {$start + 2 * $h6 + 1.2 + [span postamp.r12] / 2.0}]
 set switches [list -1 a [expr {-$start - $h6}]]
-set k 0
+set x6 [expr {$xl + [span postamp.r12] / 2.0 + 1.2 + $h6}]
 foreach letter $copies {
-    lappend switches 1 $letter [expr {$start + $h6 + $k * (2 * $h6 + 1.2)}]
-    incr k
+    lappend switches 1 $letter $x6
+    set x6 [expr {$x6 + 2 * $h6 + 1.2}]
 }
 set k 0
 foreach {s letter x6} $switches {
@@ -361,7 +370,6 @@ foreach yv [list $yvdd $top] {
     foreach dx {-0.205 0.205} {cut via3 [expr {$xv + $dx}] $yv}
 }
 
-set xl [expr {$start + 8 * $h6 + 3 * 1.2 + 1.7 + [span postamp.r12] / 2.0}]
 foreach {s net} {-1 outn 1 outp} {
     lassign [dict get [stripes postamp.r12 [expr {$s * $xl}] $head] a] west east
     if {$s > 0} {lassign [list $east $west] west east}
@@ -371,9 +379,9 @@ foreach {s net} {-1 outn 1 outp} {
     set edge($s) [expr {$s * ($xl + [span postamp.r12] / 2.0 + 0.6)}]
 }
 
-# Crep beyond the outp load, its top plate down to fcg_ref, its bottom plate to the ring
+# Crep beyond the copies' M6, its top plate down to fcg_ref, its bottom plate to the ring
 lassign [size replica crep] w l
-set xc [expr {$xl + [span postamp.r12] / 2.0 + 1.6 + $w / 2.0}]
+set xc [expr {$x6 - $h6 + 0.6 + $w / 2.0}]
 set edge(1) [expr {$xc + $w / 2.0 + 0.57}]
 set yr [expr {$head + $w / 2.0 + 1.0}]
 place [cmim $w $l] $xc $yr
