@@ -349,3 +349,10 @@ Four further steps were dropped, because the capacitance-only bw_high of the cha
 * The three Via1 cuts on M3's source columns without that strap. They gave 3 MHz with resistance and cost 2.2 MHz without.
 
 The replica's wide straps at first started over the signal's outer unit of the M1 and M2 rows, which cost 0.2 to 0.6 MHz of the capacitance-only bw_high, so they now start beyond it. Note also that the rc transimpedance reads 0.3 to 0.5 dB above the capacitance-only one at every corner, although the dropped rsil heads alone would lower it. The input stage's gain rises from 450 Ω to 499 Ω at ss_hot with resistance (channel ``ac``), which was not traced further.
+
+Four-copy replica in the layout
+-------------------------------
+
+The replica was first to be drawn as one input stage of four times the width. LVS of the flattened schematic keeps g1, x, step and low_range_b of each of the four copies apart (31 NMOS and 10 PMOS in the schematic with parallel devices merged, against 16 and 4 in that drawing), so only the devices whose every terminal is a core net merge (R1, R4 and M5 of the copies). Each copy is therefore drawn whole, with its own M1, M2 and M3 units in the matched rows, its own R3, R2, R5, M7, M6 and range inverter, and the four R4 as one stripe of four times the width.
+
+In the first drawing of the copies, the signal's R3 and R2 shared one stripe array each with those of the copies, and every g1 and x end reached its trunk over Metal5. The signal's g1 then coupled 1.5 fF to the g1 of the copy beside it and its x 1.9 fF to a copy's x, and the copies' four M6 sat between R1 and the post-amplifier loads, which lengthened the outp and outn straps (outp 7.2 fF of wiring against 4.6 fF before). The channel's ``ac`` bench at ss_hot gave bw_high 4.935 GHz on the extracted core, below the 5.0 GHz row, and ``core_ac`` 5.22 GHz (``signoff sim signoff/arcrx.toml ac --corner ss_hot`` and ``signoff run signoff/core.toml``). The signal's R3 and R2 now stand alone in the columns nearest the rows and join their straps on Metal3, as before, the copies' M6 sit beyond the outp load, and the fcg_ref trunk runs two unit pitches from the axis rather than one, beside the outp trunk. The same runs then gave 5.016 GHz and 5.32 GHz.
