@@ -41,15 +41,16 @@ def environment():
         raise BenchError(f"{missing.args[0]} is not set: the model bench runs under signoff") from None
 
 
-def write_includes(folder, header, netlist):
+def write_includes(folder, header, netlist, name="model.inc", host=True):
+    """The sign-off's header and netlists with the bench parts, and the host step unless a deck brings its own."""
     lines = [f".include {header}", f".include {netlist}", f".include {ROOT / 'build/netlist/arcrx.spice'}",
-             f".include {ROOT / 'benches/parts.inc'}",
-             " ".join([".param"] + [f"average_{name}={value:g}" for name, value in AVERAGE.items()])]
-    (folder / "model.inc").write_text("\n".join(lines) + "\n")
+             f".include {ROOT / 'benches/parts.inc'}"] + ([f".include {ROOT / 'benches/host.inc'}"] if host else [])
+    lines.append(" ".join([".param"] + [f"average_{name}={value:g}" for name, value in AVERAGE.items()]))
+    (folder / name).write_text("\n".join(lines) + "\n")
 
 
-def simulate(folder, deck):
-    (folder / f"{deck}.sp").write_text((ROOT / "benches/model" / f"{deck}.sp").read_text())
+def run_ngspice(folder, deck):
+    """Runs folder/deck.sp in folder, and returns its log once it shows no failure."""
     log = folder / f"{deck}.log"
     with log.open("w") as output:
         done = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
@@ -57,6 +58,12 @@ def simulate(folder, deck):
     if done.returncode or (found := FAILURE.search(text)):
         cause = f"exit {done.returncode}" if done.returncode else found.group(0).strip()
         raise BenchError(f"ngspice on {deck}.sp: {cause}; see {log}")
+    return log
+
+
+def simulate(folder, deck):
+    (folder / f"{deck}.sp").write_text((ROOT / "benches/model" / f"{deck}.sp").read_text())
+    run_ngspice(folder, deck)
 
 
 # block results
@@ -93,6 +100,19 @@ def static_blocks(folder, name):
     return {"current": current - average, "v_fcg": v_fcg - v_fcg[at], "v_pa": v_pa - v_pa[at], "v_out": v_out - v_out[at]}
 
 
+def host_code(folder):
+    """The trim code that the host step set in every block simulation, which must be one and the same."""
+    codes = set()
+    for deck in DECKS:
+        found = re.findall(r"(?m)^trim_code = (\S+)", (folder / f"{deck}.log").read_text(errors="replace"))
+        if not found:
+            raise BenchError(f"{deck}.log prints no trim code")
+        codes.add(float(found[-1]))
+    if len(codes) != 1:
+        raise BenchError(f"the block simulations ran on trim codes {sorted(codes)}")
+    return codes.pop()
+
+
 def blocks(folder):
     loops = loop_blocks(folder)
     found = {}
@@ -122,6 +142,7 @@ def main():
     for deck in DECKS:
         simulate(folder, deck)
 
+    code = host_code(folder)
     found = blocks(folder)
     np.savez(folder / "blocks.npz", **flattened(found))
     channel = model.fit(found)
@@ -131,6 +152,7 @@ def main():
     figures["bw_transistor_ghz"] = edge / 1e9
     figures["zt_transistor_dbohm"] = zt_transistor
     figures["bw_error_pct"] = abs(figures["bw_high_ghz"] * 1e9 / edge - 1) * 100
+    figures["trim_code"] = code
     record = json.loads(channel.to_json())
     record |= {"corner": told["corner"], "figures": figures}
     (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from arcrx import measure, patterns
+from arcrx import measure, patterns, trim
 from arcrx.measure import MeasureError
 
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
@@ -79,9 +79,13 @@ def compression(folder, count=8, cycles=3):
     files = sorted(folder.glob("compression_*"), key=amplitude_of)
     if len(files) != count:
         raise MeasureError(f"{count} compression records are needed and {len(files)} were found in {folder}")
+    code = printed(folder, "trim_code")
     inputs, outputs, control = [], [], []
     for path in files:
-        time, (differential, ctrl) = real_columns(path, 2)
+        time, (differential, ctrl, trim1, trim0) = real_columns(path, 4)
+        read = trim.index_of(int(np.median(trim1) > 0.5), int(np.median(trim0) > 0.5))
+        if read != code:
+            raise MeasureError(f"{path.name} ran on trim code {read} while the host set {code:g}")
         inputs.append(amplitude_of(path))
         outputs.append(measure.fundamental(time, differential, 1e9, cycles))
         control.append(ctrl[-1])
@@ -109,10 +113,14 @@ def loop(folder):
 
 def printed(folder, name):
     """A value that the deck printed in its log as 'name = value'."""
-    log = folder / "run.log"
+    return printed_in(folder / "run.log", name)
+
+
+def printed_in(log, name):
+    """The last value printed as 'name = value' in a log."""
     if not log.is_file():
         raise MeasureError(f"{log} does not exist")
-    found = re.findall(rf"(?m)^{name} = (\S+)", log.read_text())
+    found = re.findall(rf"(?m)^{name} = (\S+)", log.read_text(errors="replace"))
     if not found:
         raise MeasureError(f"{log} has no line '{name} = value'")
     return float(found[-1])
@@ -139,7 +147,25 @@ def psrr(folder):
     return figures
 
 
-BENCHES = {"ac": ac, "core_ac": core_ac, "noise": noise, "compression": compression, "prbs": prbs, "loop": loop, "startup": startup, "psrr": psrr}
+def codestep(folder, step=12e-9, settle=2e-9):
+    """Bits lost and the extra excursion of fcg_out - fcg_ref after a code step at the given time."""
+    time, series = real_columns(folder / "codestep.dat", 6)
+    bits = measure.prbs7(patterns.BITS)
+    before, after = (time >= patterns.START + 2e-9) & (time < step), (time >= step) & (time < step + settle)
+    if not before.any() or not after.any():
+        raise MeasureError("the record does not span the code step and the time before it")
+    figures, lost = {}, 0
+    for name, output, front in zip(("01", "12", "23"), series[:3], series[3:]):
+        errors = measure.eye(time, output, bits, patterns.PERIOD, patterns.START)[1]
+        figures[f"bits_lost_{name}"] = errors
+        figures[f"front_excursion_{name}_mv"] = (np.max(np.abs(front[after])) - np.max(np.abs(front[before]))) * 1e3
+        lost += errors
+    figures["bits_lost"] = lost
+    return figures
+
+
+BENCHES = {"ac": ac, "core_ac": core_ac, "noise": noise, "compression": compression, "prbs": prbs, "loop": loop,
+           "startup": startup, "psrr": psrr, "codestep": codestep}
 
 
 def main(arguments):

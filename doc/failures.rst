@@ -350,6 +350,21 @@ Four further steps were dropped, because the capacitance-only bw_high of the cha
 
 The replica's wide straps at first started over the signal's outer unit of the M1 and M2 rows, which cost 0.2 to 0.6 MHz of the capacitance-only bw_high, so they now start beyond it. Note also that the rc transimpedance reads 0.3 to 0.5 dB above the capacitance-only one at every corner, although the dropped rsil heads alone would lower it. The input stage's gain rises from 450 Ω to 499 Ω at ss_hot with resistance (channel ``ac``), which was not traced further.
 
+Trim of R1 as parallel branches
+-------------------------------
+
+The first trim kept R1 at its longest (39.6 µm) and lowered it with three rsil branches in parallel, each of 1.1 to 1.9 kΩ with a PMOS of 12 to 16 µm at its vdd end, so that the switch's resistance was a small share of its branch. At ss, 0 °C, 1.08 V with best-case passives on the longest code, the ac bench gave 3.43 GHz (schematic core, ``build/scratch/trim.toml``, bench ``acx``), against 5.94 GHz with the branches removed from that run's netlist and 4.45 GHz with the switches alone removed. The 293 µm of rsil in the branches hangs its own capacitance on fcg_out in every code, and that cost more than the switches. R1 is now four series pieces with PMOS shorts from vdd to the three taps, so the whole of R1 is 33.7 µm of rsil and each switch's off capacitance sits at a third to a half of fcg_out's swing. The same corner gives 5.78 GHz on the longest code (``build/runs/sweep1``).
+
+Monitor mirror out of saturation
+--------------------------------
+
+The monitor's first PMOS mirror (20 µm / 5 µm) needed 0.9 V of Vsg at ss, 0 °C, 1.08 V, which left the NMOS copy of iref below it at 0.18 V of drain voltage and 53 mV into triode. The monitor then read 0.72 of its tt value where rsil was at 0.79. The PMOS pair is now 60 µm / 3 µm, whose lower Vsg keeps the NMOS copy saturated, and the reading spans 0.77 to 1.35 of tt over the sweep corners against 0.79 to 1.40 for rsil itself.
+
+Trim windows short of 55 dBΩ and 5.5 GHz
+----------------------------------------
+
+Over the temperature sweeps of every code at ss, 1.08 V with either passive corner (ac bench, schematic core, ``build/runs/sweep1``), every code that a host may hold meets the limits, with at worst 54.65 dBΩ and 5.31 GHz, both next to the switch point between codes 3 and 2. No threshold reaches 55 dBΩ and 5.5 GHz together there, and none at ss, 100 °C with best-case passives, where code 2 gives 55.99 dBΩ at 5.44 GHz and code 1 gives 54.01 dBΩ at 6.12 GHz. Codes 0 to 2 were lengthened by about 0.35 dB with code 3 unchanged (``build/runs/sweepA``), and the best thresholds then gave 54.70 dBΩ and 5.34 GHz, which was not worth the rerun of every bench. Steps of about 1 dB in place of the present 1.3 to 2.2 dB would need a third trim bit.
+
 Four-copy replica in the layout
 -------------------------------
 
