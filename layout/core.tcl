@@ -11,11 +11,31 @@ set fcg {
     m7 {20 0.13 4}
     m8 {2 0.13 2}
     m9 {1 0.13 1}
-    r1 {0.5 26 1}
+    r1_1 {0.5 11 1}
+    r1_2 {0.5 4.4 1}
+    r1_3 {0.5 3.6 1}
+    r1_4 {0.5 14.7 1}
     r2 {0.5 80 4}
     r3 {0.5 61 3}
     r4 {2 44 1}
     r5 {2 20 1}
+    msa {16 0.13 4}
+    msb {20 0.13 4}
+    msc {24 0.13 6}
+    m10 {1 0.13 1}
+    m11 {0.5 0.13 1}
+    m12 {1 0.13 1}
+    m13 {0.5 0.13 1}
+    m14 {2 0.13 1}
+    m15 {2 0.13 1}
+    m16 {0.5 0.13 1}
+    m17 {0.5 0.13 1}
+    m18 {2 0.13 1}
+    m19 {2 0.13 1}
+    m20 {0.5 0.13 1}
+    m21 {0.5 0.13 1}
+    m22 {1 0.13 1}
+    m23 {0.5 0.13 1}
 }
 set postamp {
     m12 {20 0.13 4}
@@ -29,6 +49,9 @@ set replica {
     r4 {8 44 1}
     crep {5.5 5.5}
 }
+set monitor {
+    rm {0.5 356.4 9}
+}
 
 # The replica is four copies of fcg, and lvs keeps each copy's g1, x, step and low_range_b
 # apart, so each copy is drawn whole. Letters b, c, e and f name the copies, a the signal path.
@@ -40,7 +63,7 @@ proc side {letter} {expr {$letter eq "a" ? -1 : 1}}
 set pitch 0.6
 
 source layout/primitives.tcl
-pieces fcg postamp replica
+pieces fcg postamp replica monitor
 begin core
 
 # matched rows of two-finger units
@@ -297,25 +320,39 @@ foreach s {-1 1} {
 }
 set y [expr {$yvss - 0.6}]
 
-# loads from vdd above the pair: the five R1 side by side on the axis with the signal's in
-# the middle, the signal's M6 and the post-amplifier loads beside them, then the copies' M6
-# and Crep
+# loads from vdd above the pair: R1 of every path as four pieces in series, the signal's on
+# the axis between two copies west and the monitor east, the other two copies beyond it; the
+# signal's M6 and the post-amplifier loads beside them, then the copies' M6 and Crep
 set head [expr {$yp + [gap m12] + 5.5}]
 set yvdd [expr {$head - 0.5}]
-set ends [stripes fcg.r1 0 $head 1 bcaef]
-foreach letter {a b c e f} {
-    set r1($letter) [lindex [dict get $ends $letter] 0]
-    headvia $r1($letter) $head
+set pitch1 [expr {[lindex $piece(fcg.r1_1) 0] + 0.18}]
+set xm [expr {0.6 + $pitch1 / 2.0 + ([span monitor.rm] - 0.36) / 2.0}]
+set xef [expr {$xm + 5.5 * $pitch1 + 0.6}]
+set near $head
+set junctions {}
+foreach key {r1_4 r1_3 r1_2 r1_1} {
+    set ends [dict merge [stripes fcg.$key -$pitch1 $near 1 bca] [stripes fcg.$key $xef $near 1 ef]]
+    if {$key ne "r1_4"} {
+        foreach letter {a b c e f} {
+            set x [lindex [dict get $ends $letter] 0]
+            rect m2 [expr {$x - 0.18}] [expr {$far - 0.21}] [expr {$x + 0.18}] [expr {$near + 0.21}]
+        }
+        lappend junctions [expr {($far + $near) / 2.0}]
+    }
+    set far [far fcg.$key $near]
+    set near [expr {$far + 1.2}]
 }
+foreach letter {a b c e f} {set r1($letter) [lindex [dict get $ends $letter] 0]}
+set top $far
+foreach letter {a b c e f} {headvia $r1($letter) $head}
 rect m3 -0.15 [expr {$head - 0.1}] 0.15 [expr {$head + 0.5}]
 tap -1 out $head
-hwire m3 $head $r1(e) $tx(1,rep)
+hwire m3 $head $tx(1,rep) $r1(f)
 tap 1 rep $head
 hwire m3 $head $r1(b) $r1(c)
 # the replica's heads meet over the signal's on Metal5
 foreach letter {c e} {via 3 $r1($letter) $head 5}
 hwire m5 $head $r1(c) $r1(e)
-set top [far fcg.r1 $head]
 set xv [expr {$r1(b) - 1.05}]
 foreach letter {a b c e f} {
     headvia $r1($letter) $top
@@ -323,16 +360,27 @@ foreach letter {a b c e f} {
 }
 hwire m3 $top [expr {$xv - 0.26}] $r1(f)
 
+# monitor from rmon below to the ring above
+lassign [dict get [stripes monitor.rm $xm $head] a] first last
+lead $first $head [expr {$head - 1.0}] 1
+hwire m3 [expr {$head - 1.0}] [expr {$first - 0.3}] [expr {$first + 0.3}]
+label_at rmon m3 $first [expr {$head - 1.0}]
+set tallest [expr {max($top, [far monitor.rm $head]) - $head}]
+set ytop [expr {$head + $tallest + 1.6}]
+vwire m2 $last [far monitor.rm $head] $ytop
+via 1 $last $ytop 2
+
 lassign [fingering fcg m6] wf6 l6 nf6
 set y6 0.6
 set c6 [fet pmos $wf6 $l6 $nf6 1 0 20]
 lassign [halfsize $c6] h6 v6
 set ysw [expr {$yvdd + $v6 - 0.46}]
 # the signal's M6 west, the copies' beyond the outp load
-set start [expr {$r1(f) + 1.86}]
-set xl [expr {$start + 2 * $h6 + 1.2 + [span postamp.r12] / 2.0}]
+set start [expr {-$r1(b) + 1.86}]
+set xl(-1) [expr {$start + 2 * $h6 + 1.2 + [span postamp.r12] / 2.0}]
+set xl(1) [expr {max($xl(-1), $r1(f) + 1.2 + [span postamp.r12] / 2.0)}]
 set switches [list -1 a [expr {-$start - $h6}]]
-set x6 [expr {$xl + [span postamp.r12] / 2.0 + 1.2 + $h6}]
+set x6 [expr {$xl(1) + [span postamp.r12] / 2.0 + 1.2 + $h6}]
 foreach letter $copies {
     lappend switches 1 $letter $x6
     set x6 [expr {$x6 + 2 * $h6 + 1.2}]
@@ -371,12 +419,12 @@ foreach yv [list $yvdd $top] {
 }
 
 foreach {s net} {-1 outn 1 outp} {
-    lassign [dict get [stripes postamp.r12 [expr {$s * $xl}] $head] a] west east
+    lassign [dict get [stripes postamp.r12 [expr {$s * $xl($s)}] $head] a] west east
     if {$s > 0} {lassign [list $east $west] west east}
     lead $east $head [expr {$head - 1.5}]
     bus $s $net [expr {$head - 1.5}] $east
     lead $west $head $yvdd
-    set edge($s) [expr {$s * ($xl + [span postamp.r12] / 2.0 + 0.6)}]
+    set edge($s) [expr {$s * ($xl($s) + [span postamp.r12] / 2.0 + 0.6)}]
 }
 
 # Crep beyond the copies' M6, its top plate down to fcg_ref, its bottom plate to the ring
@@ -398,11 +446,253 @@ hwire m3 $yvdd $tx(-1,vdd) $tx(1,vdd) 0.3
 tap -1 vdd $yvdd
 tap 1 vdd $yvdd
 label_at vdd m3 0 $yvdd
-set tallest [tcl::mathfunc::max [lindex $piece(fcg.r1) 1] [lindex $piece(postamp.r12) 1]]
-ring $edge(-1) [expr {$head - 1.8}] $edge(1) [expr {$head + $tallest + 2.0}]
+ring $edge(-1) [expr {$head - 1.8}] $edge(1) $ytop
 bus -1 vss [expr {$head - 3.5}] $edge(-1)
 via 1 $edge(-1) [expr {$head - 3.5}] 3
 vwire m1 $edge(-1) [expr {$head - 3.5}] [expr {$head - 1.8}] 0.16
+
+# trim switches and decoders above the loads, in tiers of two paths
+# decoder columns: PMOS over NMOS, each as key, gate, west and east terminal
+set decoder {
+    {m10 trim1 vdd trim1_b} {m11 trim1 vss trim1_b}
+    {m12 trim1_b vdd sw_b} {m13 trim1_b vss sw_b}
+    {m14 trim1_b vdd nor_a} {m16 trim1_b sw_a vss}
+    {m15 trim0 nor_a sw_a} {m17 trim0 vss sw_a}
+    {m18 trim1 vdd nor_c} {m20 trim1 sw_c_b vss}
+    {m19 trim0 nor_c sw_c_b} {m21 trim0 vss sw_c_b}
+    {m22 sw_c_b vdd sw_c} {m23 sw_c_b vss sw_c}
+}
+set channel {trim1_b sw_b nor_a sw_a nor_c sw_c_b sw_c}
+set gatelines {trim1_b sw_c_b trim1 trim0}
+
+# one path's switches MSA, MSB and MSC over the supply line at y0 from x0 east, and its decoder
+# above them; returns the drain points of the switches, the heights of the shared lines and the
+# block's east edge and top
+proc trimblock {x0 y0} {
+    global decoder channel gatelines
+    set x $x0
+    set drains {}
+    set top $y0
+    foreach key {msa msb msc} {
+        lassign [fingering fcg $key] wf l nf
+        set shorting [fet pmos $wf $l $nf 1 0 40]
+        lassign [halfsize $shorting] h v
+        set xs [expr {$x + $h}]
+        set ys [expr {$y0 + $v - 0.46}]
+        set cols [columns $xs $nf $l]
+        place $shorting $xs $ys
+        foreach col [list [lindex $cols 0] [lindex $cols end]] {
+            set side [expr {$col < $xs ? $xs - $h + 0.46 : $xs + $h - 0.46}]
+            rect m1 $col [expr {$ys - $wf / 2.0 + 0.25}] $side [expr {$ys + $wf / 2.0 - 0.25}]
+        }
+        fingers $xs $ys $nf $l 0.6 -0.6 1
+        hwire m3 [expr {$ys + 0.6}] [lindex $cols 0] [lindex $cols end]
+        hwire m3 [expr {$ys - 0.6}] [lindex $cols 1] [lindex $cols end-1]
+        foreach dx [list [expr {0.46 - $h}] [expr {$h - 0.46}]] {via 1 [expr {$xs + $dx}] $y0 3}
+        set yg [expr {$ys + [gatey $wf]}]
+        gatevia $xs $yg $l
+        hwire m3 $yg [expr {$xs - 0.3}] [expr {$xs + 0.3}]
+        rect m2 [expr {$xs - 0.355}] [expr {2 * $ys - $yg - 0.145}] [expr {$xs + 0.355}] [expr {2 * $ys - $yg + 0.145}]
+        lappend drains [list [lindex $cols 1] [expr {$ys - 0.6}]]
+        set gatept([dict get {msa sw_a msb sw_b msc sw_c} $key]) [list $xs $yg]
+        set x [expr {$xs + $h + 1.0}]
+        set top [expr {max($top, $ys + $v)}]
+    }
+    set east [expr {$x - 1.0}]
+
+    # decoder: NMOS row in one ring under PMOS row, every terminal up to Metal4; NMOS gates
+    # run down to four lines, PMOS gates up to four, the rest to seven lines between the rows
+    set half 0
+    set tall 0
+    foreach {p n} $decoder {
+        set key [lindex $p 0]
+        lassign [size fcg $key] w l
+        set cell($key) [fet pmos $w $l 1 1 0.36 100 0]
+        lassign [halfsize $cell($key)] h v
+        set half [expr {max($half, $h)}]
+        set tall [expr {max($tall, $v)}]
+        set key [lindex $n 0]
+        lassign [size fcg $key] w l
+        set cell($key) [fet nmos $w $l 1 0 0 50 -1]
+    }
+    set pitch [expr {2 * $half + 0.8}]
+    set base [expr {$top + 1.0}]
+    foreach net {sw_a sw_b sw_c} k {0 1 2} {set out($net) [expr {$base + 0.5 * $k}]}
+    foreach net $gatelines k {3 2 1 0} {set below($net) [expr {$base + 1.5 + 0.5 * $k}]}
+    set yss [expr {$base + 3.6}]
+    set yn [expr {$yss + 1.22}]
+    set yrt [expr {$yn + 1.25}]
+    set k 0
+    foreach net $channel {
+        set middle($net) [expr {$yrt + 0.6 + 0.5 * $k}]
+        incr k
+    }
+    set yp [expr {$middle(sw_c) + 0.5 + $tall}]
+    set ydd $yp
+    foreach net $gatelines k {0 1 2 3} {set above($net) [expr {$yp + $tall + 0.5 + 0.5 * $k}]}
+    ring $x0 $yss [expr {$x0 + 7 * $pitch}] $yrt
+
+    set i 0
+    foreach {p n} $decoder {
+        set xd [expr {$x0 + $pitch / 2.0 + $i * $pitch}]
+        # PMOS: drains up to Metal4 below the centre, gate up from the top contact
+        lassign $p key gate left right
+        lassign [size fcg $key] w
+        set hx [lindex [halfsize $cell($key)] 0]
+        place $cell($key) $xd $yp
+        foreach {col net} [list [expr {$xd - 0.255}] $left [expr {$xd + 0.255}] $right] {
+            set ys $yp
+            if {$net eq "vdd"} {
+                set side [expr {$col < $xd ? $xd - $hx + 0.46 : $xd + $hx - 0.46}]
+                rect m1 $col [expr {$yp - $w / 2.0 + 0.25}] $side [expr {$yp + $w / 2.0 - 0.25}]
+                continue
+            }
+            pad 2 $col $ys
+            cut via2 $col $ys
+            rect m3 [expr {$col - 0.1}] [expr {$ys - 0.62}] [expr {$col + 0.1}] [expr {$ys + 0.15}]
+            cut via3 $col $ys
+            pad 4 $col $ys
+            vwire m4 $col $middle($net) $ys
+            via 3 $col $middle($net)
+            lappend reach($net) $col
+        }
+        set yg [expr {$yp + [gatey $w]}]
+        gatevia $xd $yg 0.13
+        rect m3 [expr {$xd - 0.15}] [expr {$yg - 0.1}] [expr {$xd + 0.15}] [expr {$yg + 0.4}]
+        rect m2 [expr {$xd - 0.355}] [expr {$yp - [gatey $w] - 0.145}] [expr {$xd + 0.355}] [expr {$yp - [gatey $w] + 0.145}]
+        via 3 $xd $yg
+        vwire m4 $xd $yg $above($gate)
+        via 3 $xd $above($gate)
+        lappend reach(top,$gate) $xd
+        # the PMOS rings joined on Metal1 across the gaps, and on to the next block
+        set west [expr {$i ? $xd - $pitch / 2.0 : $x0 - 0.5}]
+        set last [expr {$i == 6 ? $x0 + 7 * $pitch + 0.5 : $xd + $pitch / 2.0}]
+        rect m1 $west [expr {$yp - 0.15}] [expr {$xd - $hx + 0.46}] [expr {$yp + 0.15}]
+        rect m1 [expr {$xd + $hx - 0.46}] [expr {$yp - 0.15}] $last [expr {$yp + 0.15}]
+
+        # NMOS: drains up from pads above the finger, sources to the ring's top, gate down
+        lassign $n key gate left right
+        place $cell($key) $xd $yn
+        foreach {col net} [list [expr {$xd - 0.255}] $left [expr {$xd + 0.255}] $right] {
+            if {$net eq "vss"} {
+                rect m1 [expr {$col - 0.155}] [expr {$yn - 0.09}] [expr {$col + 0.155}] $yrt
+                continue
+            }
+            rect m1 [expr {$col - 0.155}] [expr {$yn - 0.09}] [expr {$col + 0.155}] [expr {$yn + 0.6}]
+            via 1 [expr {$col}] [expr {$yn + 0.6}] 4
+            vwire m4 $col [expr {$yn + 0.6}] $middle($net)
+            via 3 $col $middle($net)
+            lappend reach($net) $col
+        }
+        set yg [expr {$yn - [gatey 0.5]}]
+        gatevia $xd $yg 0.13
+        rect m3 [expr {$xd - 0.15}] [expr {$yg - 0.4}] [expr {$xd + 0.15}] [expr {$yg + 0.1}]
+        via 3 $xd $yg
+        vwire m4 $xd $yg $below($gate)
+        via 3 $xd $below($gate)
+        lappend reach(bottom,$gate) $xd
+        incr i
+    }
+    set east [expr {max($east, $x0 + 7 * $pitch)}]
+    foreach x [list $x0 [expr {$x0 + 7 * $pitch}]] {via 1 $x $yss 3}
+    rect m1 [expr {$x0 - 0.5}] [expr {$yss - 0.15}] [expr {$x0 + 7 * $pitch + 0.5}] [expr {$yss + 0.15}]
+
+    # Metal4 in the gaps between the columns: trim1_b and sw_c_b between the three channels,
+    # and the outputs down to Metal5 over the switches and on to their gates
+    foreach net {trim1_b sw_b sw_a sw_c sw_c_b} gap {0 1 2 3 5} {
+        set xc [expr {$x0 + ($gap + 1) * $pitch}]
+        lappend reach($net) $xc
+        via 3 $xc $middle($net)
+        if {$net eq "trim1_b" || $net eq "sw_c_b"} {
+            foreach y [list $above($net) $below($net)] {via 3 $xc $y}
+            vwire m4 $xc $below($net) $above($net)
+            lappend reach(top,$net) $xc
+            lappend reach(bottom,$net) $xc
+        } else {
+            set yo $out($net)
+            vwire m4 $xc $yo $middle($net)
+            via 4 $xc $yo
+            lassign $gatept($net) xg yg
+            hwire m5 $yo $xc $xg
+            via 4 $xg $yo
+            vwire m4 $xg $yg $yo
+            via 3 $xg $yg
+        }
+    }
+    foreach net $channel {
+        hwire m3 $middle($net) [tcl::mathfunc::min {*}$reach($net)] [tcl::mathfunc::max {*}$reach($net)]
+    }
+    foreach net {trim1_b sw_c_b} {
+        hwire m3 $above($net) [tcl::mathfunc::min {*}$reach(top,$net)] [tcl::mathfunc::max {*}$reach(top,$net)]
+        hwire m3 $below($net) [tcl::mathfunc::min {*}$reach(bottom,$net)] [tcl::mathfunc::max {*}$reach(bottom,$net)]
+    }
+    list $drains [list $ydd $yss $above(trim1) $above(trim0) $below(trim1) $below(trim0)] $east [expr {$above(trim0) + 0.5}]
+}
+
+# tiers over the loads, each with a band of tap lines below its switches; the shared lines
+# run west to the supply trunks and east to the trim1 and trim0 risers
+set xstart [expr {$tx(-1,vss) + 0.9}]
+set ytier [expr {$ytop + 1.0}]
+foreach tier {{a b} {c e} {f}} {
+    set i 0
+    foreach letter $tier {
+        foreach tap {t1 t2 t3} {
+            set band($letter,$tap) [expr {$ytier + 0.5 + 0.5 * $i}]
+            incr i
+        }
+    }
+    set y0 [expr {$ytier + 0.5 * $i + 1.3}]
+    set x $xstart
+    foreach letter $tier {
+        lassign [trimblock $x $y0] drains heights east top
+        foreach tap {t1 t2 t3} point $drains {set drain($letter,$tap) $point}
+        set x [expr {$east + 1.0}]
+    }
+    if {![info exists right]} {set right $east}
+    lassign $heights ydd yss
+    bus -1 vdd $y0 $xstart $east
+    via 1 [expr {$xstart - 0.5}] $ydd 3
+    bus -1 vdd $ydd [expr {$xstart - 0.5}]
+    bus -1 vss $yss $xstart $east
+    foreach yl [lrange $heights 2 end] net {trim1 trim0 trim1 trim0} {
+        set xr [expr {$right + ($net eq "trim1" ? 0.5 : 1.0)}]
+        hwire m3 $yl $xstart $xr
+        via 3 $xr $yl
+        lappend risers($net) $yl
+        if {[llength $risers($net)] == 1} {label_at $net m3 $xstart $yl}
+    }
+    set ytier [expr {$top + 1.0}]
+}
+foreach net {trim1 trim0} dx {0.5 1.0} {
+    vwire m4 [expr {$right + $dx}] [tcl::mathfunc::min {*}$risers($net)] [tcl::mathfunc::max {*}$risers($net)]
+}
+
+# R1's taps to the switch drains: up to Metal4 beside the junction, east on Metal5 at a height
+# of each path's own, up a zone east of the tiers, and west again in the tier's band
+array set shift {b -1.0 c -0.5 a 0.5 e 1.0 f 1.5}
+set xz [expr {$right + 1.7}]
+foreach letter {b c a e f} {
+    set x $r1($letter)
+    foreach tap {t3 t2 t1} yj $junctions {
+        set ye [expr {$yj + $shift($letter)}]
+        lassign $drain($letter,$tap) xd yd
+        cut via2 $x $yj
+        rect m3 [expr {$x - 0.1}] [expr {$yj - 0.36}] [expr {$x + 0.1}] [expr {$yj + 0.36}]
+        cut via3 $x $yj
+        pad 4 $x $yj
+        vwire m4 $x $yj $ye
+        via 4 $x $ye
+        hwire m5 $ye $x $xz
+        via 4 $xz $ye
+        vwire m4 $xz $ye $band($letter,$tap)
+        via 4 $xz $band($letter,$tap)
+        hwire m5 $band($letter,$tap) $xz $xd
+        via 4 $xd $band($letter,$tap)
+        vwire m4 $xd $band($letter,$tap) $yd
+        via 3 $xd $yd
+        set xz [expr {$xz + 0.5}]
+    }
+}
 
 set ycaps $y
 # tails of the post-amplifier, mirrored about the axis, each in two stacked halves
