@@ -633,15 +633,17 @@ proc trimblock {x0 y0} {
 # run west to the supply trunks and east to the trim1 and trim0 risers
 set xstart [expr {$tx(-1,vss) + 0.9}]
 set ytier [expr {$ytop + 1.0}]
-foreach tier {{a b} {c e} {f}} {
+set direct {a b}
+foreach tier [list $direct {c e} {f}] {
     set i 0
     foreach letter $tier {
+        if {$letter in $direct} continue
         foreach tap {t1 t2 t3} {
-            set band($letter,$tap) [expr {$ytier + 0.5 + 0.5 * $i}]
+            set band($letter,$tap) [expr {$ytier + 0.5 + $i}]
             incr i
         }
     }
-    set y0 [expr {$ytier + 0.5 * $i + 1.3}]
+    set y0 [expr {$ytier + $i + 1.3}]
     set x $xstart
     foreach letter $tier {
         lassign [trimblock $x $y0] drains heights east top
@@ -667,8 +669,10 @@ foreach net {trim1 trim0} dx {0.5 1.0} {
     vwire m4 [expr {$right + $dx}] [tcl::mathfunc::min {*}$risers($net)] [tcl::mathfunc::max {*}$risers($net)]
 }
 
-# R1's taps to the switch drains: up to Metal4 beside the junction, east on Metal5 at a height
-# of each path's own, up a zone east of the tiers, and west again in the tier's band
+# R1's taps to the switch drains: up to Metal4 beside the junction and across on Metal5 at a
+# height of each path's own, then up to the drain for the paths of the first tier; the others
+# go up a zone east of the tiers and west again in their tier's band, a micron apart because
+# neighbouring taps coupled over the long parallel runs
 array set shift {b -1.0 c -0.5 a 0.5 e 1.0 f 1.5}
 set xz [expr {$right + 1.7}]
 foreach letter {b c a e f} {
@@ -682,6 +686,13 @@ foreach letter {b c a e f} {
         pad 4 $x $yj
         vwire m4 $x $yj $ye
         via 4 $x $ye
+        if {$letter in $direct} {
+            hwire m5 $ye $x $xd
+            via 4 $xd $ye
+            vwire m4 $xd $ye $yd
+            via 3 $xd $yd
+            continue
+        }
         hwire m5 $ye $x $xz
         via 4 $xz $ye
         vwire m4 $xz $ye $band($letter,$tap)
@@ -690,7 +701,7 @@ foreach letter {b c a e f} {
         via 4 $xd $band($letter,$tap)
         vwire m4 $xd $band($letter,$tap) $yd
         via 3 $xd $yd
-        set xz [expr {$xz + 0.5}]
+        set xz [expr {$xz + 1.0}]
     }
 }
 
