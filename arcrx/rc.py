@@ -3,7 +3,7 @@
 The rc netlist marks every rsil postsim=1, which drops the model's own head resistance because the heads are
 extracted, so the rc transimpedance is not the capacitance-only one. The rc bandwidth is therefore also given at the
 capacitance-only transimpedance, along the slope of bandwidth against transimpedance that a shorter R1 gives on the
-rc netlist at the same corner.
+rc netlist at the same corner. R1 is shortened in its piece next to the output (R1_4), which every trim code keeps.
 """
 
 import os
@@ -57,23 +57,23 @@ def scratch_config(config, stepped):
 
 
 def r1_length(script):
-    match = re.search(r"^\s+r1 \{(\S+) (\S+) (\S+)\}", script, flags=re.M)
+    match = re.search(r"^\s+r1_4 \{(\S+) (\S+) (\S+)\}", script, flags=re.M)
     if not match:
-        raise MeasureError("layout/core.tcl gives no size for r1")
+        raise MeasureError("layout/core.tcl gives no size for r1_4")
     return float(match[2])
 
 
 def stepped_layout_script(script, length):
-    script = replace_once(script, r"^(\s+r1 \{\S+ )\S+( \S+\})", rf"\g<1>{length:g}\g<2>", "layout/core.tcl")
+    script = replace_once(script, r"^(\s+r1_4 \{\S+ )\S+( \S+\})", rf"\g<1>{length:g}\g<2>", "layout/core.tcl")
     return replace_once(script, rf"^finish {LAYOUT}$", f"finish {STEPPED_LAYOUT}", "layout/core.tcl")
 
 
 def stepped_schematic(netlist, length):
-    return replace_once(netlist, r"^(XR1 \S+ \S+ \S+ rsil w=\S+ l=)\S+", rf"\g<1>{length:g}e-6", SCHEMATIC)
+    return replace_once(netlist, r"^(XR1_4 \S+ \S+ \S+ rsil w=\S+ l=)\S+", rf"\g<1>{length:g}e-6", SCHEMATIC)
 
 
 def write_scratch():
-    """The rc configurations, and the core drawn and netlisted with R1 shortened by R1_STEP_UM."""
+    """The rc configurations, and the core drawn and netlisted with R1_4 shortened by R1_STEP_UM."""
     scratch = ROOT / SCRATCH
     shutil.rmtree(scratch, ignore_errors=True)
     scratch.mkdir(parents=True)
@@ -138,7 +138,7 @@ def rows():
 
 
 HEADINGS = ["bench", "corner", "zt c (dBΩ)", "bw c (GHz)", "zt rc (dBΩ)", "bw rc (GHz)",
-            f"zt rc R1{R1_STEP_UM:+g} µm", f"bw rc R1{R1_STEP_UM:+g} µm", "slope (GHz/dB)", "bw rc at zt c (GHz)"]
+            f"zt rc R1_4{R1_STEP_UM:+g} µm", f"bw rc R1_4{R1_STEP_UM:+g} µm", "slope (GHz/dB)", "bw rc at zt c (GHz)"]
 
 
 def table():

@@ -371,3 +371,13 @@ Four-copy replica in the layout
 The replica was first to be drawn as one input stage of four times the width. LVS of the flattened schematic keeps g1, x, step and low_range_b of each of the four copies apart (31 NMOS and 10 PMOS in the schematic with parallel devices merged, against 16 and 4 in that drawing), so only the devices whose every terminal is a core net merge (R1, R4 and M5 of the copies). Each copy is therefore drawn whole, with its own M1, M2 and M3 units in the matched rows, its own R3, R2, R5, M7, M6 and range inverter, and the four R4 as one stripe of four times the width.
 
 In the first drawing of the copies, the signal's R3 and R2 shared one stripe array each with those of the copies, and every g1 and x end reached its trunk over Metal5. The signal's g1 then coupled 1.5 fF to the g1 of the copy beside it and its x 1.9 fF to a copy's x, and the copies' four M6 sat between R1 and the post-amplifier loads, which lengthened the outp and outn straps (outp 7.2 fF of wiring against 4.6 fF before). The channel's ``ac`` bench at ss_hot gave bw_high 4.935 GHz on the extracted core, below the 5.0 GHz row, and ``core_ac`` 5.22 GHz (``signoff sim signoff/arcrx.toml ac --corner ss_hot`` and ``signoff run signoff/core.toml``). The signal's R3 and R2 now stand alone in the columns nearest the rows and join their straps on Metal3, as before, the copies' M6 sit beyond the outp load, and the fcg_ref trunk runs two unit pitches from the axis rather than one, beside the outp trunk. The same runs then gave 5.016 GHz and 5.32 GHz.
+
+Trim switches and decoders in the layout
+----------------------------------------
+
+The switches and the decoders were first drawn from kit devices with guard rings of their own and gate contacts on one end only, as the matched rows use them. The kit's DRC then found the pSD of each PMOS 0.22 µm beyond the gate at the end without a contact, against the 0.30 µm of rule pSD.i, and the uncontacted gate end of each 0.5 µm NMOS 0.22 µm from the pSD of its own ring (pSD.j). The switches and the decoders' PMOS now have gate contacts at both ends, the unused one under a Metal2 bar. The decoders' NMOS have no rings of their own but share one ring around the row, with the gate contact below the finger. Their drains first took Via1 on the finger itself, 0.14 µm from the gate contact's Metal1, so each drain now rises on a Metal1 strip to a via stack above the finger.
+
+Trim taps over long parallel lines
+----------------------------------
+
+Every tap of R1 first reached its switch up one common zone east of the switch tiers, at a pitch of 0.5 µm, and back west in its tier's band. The extraction then put 22 to 29 fF of wiring on each tap of the signal path and up to 48 fF on those of the copies, most of it between neighbouring lines of the zone, and the channel's ``ac`` bench at ss_cold_bcs on the longest code gave bw_high 5.33 GHz on the extracted core against 5.82 GHz on the schematic core (``signoff sim signoff/arcrx.toml ac --corner ss_cold_bcs``, with and without ``--schematic``). The taps of the first tier's two paths, the signal's among them, now go straight to their switches with 4 to 6.5 fF, and the other copies' lines run 1 µm apart with 15 to 23 fF. The same run now gives 5.62 GHz, and ss_hot on the shortest code went from 5.385 GHz to 5.392 GHz.

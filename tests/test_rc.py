@@ -53,10 +53,11 @@ def test_table_reads_every_run(tmp_path, monkeypatch, capsys):
 
 
 def test_stepped_r1_in_the_script_and_the_netlist():
-    script = "set fcg {\n    m1 {20 0.13 4}\n    r1 {0.5 26 1}\n}\nfinish build/layout/core.gds\n"
-    assert rc.r1_length(script) == 26
-    stepped = rc.stepped_layout_script(script, 24)
-    assert "r1 {0.5 24 1}" in stepped and f"finish {rc.STEPPED_LAYOUT}" in stepped
-    netlist = "XR1 vdd out sub! rsil w=0.5e-6 l=26e-6 m=1 b=0\nXR1_1 vdd r1_1 sub! rsil w=1u l=21u m=1 b=0\n"
-    assert rc.stepped_schematic(netlist, 24).splitlines() == [
-        "XR1 vdd out sub! rsil w=0.5e-6 l=24e-6 m=1 b=0", "XR1_1 vdd r1_1 sub! rsil w=1u l=21u m=1 b=0"]
+    script = "set fcg {\n    m1 {20 0.13 4}\n    r1_1 {0.5 11 1}\n    r1_4 {0.5 14.7 1}\n}\nfinish build/layout/core.gds\n"
+    assert rc.r1_length(script) == 14.7
+    stepped = rc.stepped_layout_script(script, 12.7)
+    assert "r1_4 {0.5 12.7 1}" in stepped and "r1_1 {0.5 11 1}" in stepped
+    assert f"finish {rc.STEPPED_LAYOUT}" in stepped
+    netlist = "XR1_4 t3 out sub! rsil w=0.5e-6 l=14.7u m=1 b=0\nXR1_1 vdd t1 sub! rsil w=0.5e-6 l=11u m=1 b=0\n"
+    assert rc.stepped_schematic(netlist, 12.7).splitlines() == [
+        "XR1_4 t3 out sub! rsil w=0.5e-6 l=12.7e-6 m=1 b=0", "XR1_1 vdd t1 sub! rsil w=0.5e-6 l=11u m=1 b=0"]
