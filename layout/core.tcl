@@ -118,7 +118,8 @@ foreach s {-1 1} {
 }
 
 # Metal4 inside: fcg_out and fcg_ref down from R1 beside the axis, and over each path's units
-# its g1 (over the unit further out, the signal's west) and its x
+# its g1 (over the unit further out, the signal's west) and its x. They are placed from the M3
+# row, so that a slip in the order of the M1 row shows in lvs alone.
 array set tx [list -1,out 0 1,rep [expr {2 * $upitch(m1)}]]
 set ty(-1,out) {}
 set ty(1,rep) {}
@@ -528,31 +529,29 @@ proc trimblock {x0 y0} {
         incr k
     }
     set yp [expr {$middle(sw_c) + 0.5 + $tall}]
-    set ydd $yp
     foreach net $gatelines k {0 1 2 3} {set above($net) [expr {$yp + $tall + 0.5 + 0.5 * $k}]}
     ring $x0 $yss [expr {$x0 + 7 * $pitch}] $yrt
 
     set i 0
     foreach {p n} $decoder {
         set xd [expr {$x0 + $pitch / 2.0 + $i * $pitch}]
-        # PMOS: drains up to Metal4 below the centre, gate up from the top contact
+        # PMOS: drains and the series nodes down from the centre, gate up from the top contact
         lassign $p key gate left right
         lassign [size fcg $key] w
         set hx [lindex [halfsize $cell($key)] 0]
         place $cell($key) $xd $yp
         foreach {col net} [list [expr {$xd - 0.255}] $left [expr {$xd + 0.255}] $right] {
-            set ys $yp
             if {$net eq "vdd"} {
                 set side [expr {$col < $xd ? $xd - $hx + 0.46 : $xd + $hx - 0.46}]
                 rect m1 $col [expr {$yp - $w / 2.0 + 0.25}] $side [expr {$yp + $w / 2.0 - 0.25}]
                 continue
             }
-            pad 2 $col $ys
-            cut via2 $col $ys
-            rect m3 [expr {$col - 0.1}] [expr {$ys - 0.62}] [expr {$col + 0.1}] [expr {$ys + 0.15}]
-            cut via3 $col $ys
-            pad 4 $col $ys
-            vwire m4 $col $middle($net) $ys
+            pad 2 $col $yp
+            cut via2 $col $yp
+            rect m3 [expr {$col - 0.1}] [expr {$yp - 0.62}] [expr {$col + 0.1}] [expr {$yp + 0.15}]
+            cut via3 $col $yp
+            pad 4 $col $yp
+            vwire m4 $col $middle($net) $yp
             via 3 $col $middle($net)
             lappend reach($net) $col
         }
@@ -579,7 +578,7 @@ proc trimblock {x0 y0} {
                 continue
             }
             rect m1 [expr {$col - 0.155}] [expr {$yn - 0.09}] [expr {$col + 0.155}] [expr {$yn + 0.6}]
-            via 1 [expr {$col}] [expr {$yn + 0.6}] 4
+            via 1 $col [expr {$yn + 0.6}] 4
             vwire m4 $col [expr {$yn + 0.6}] $middle($net)
             via 3 $col $middle($net)
             lappend reach($net) $col
@@ -626,7 +625,7 @@ proc trimblock {x0 y0} {
         hwire m3 $above($net) [tcl::mathfunc::min {*}$reach(top,$net)] [tcl::mathfunc::max {*}$reach(top,$net)]
         hwire m3 $below($net) [tcl::mathfunc::min {*}$reach(bottom,$net)] [tcl::mathfunc::max {*}$reach(bottom,$net)]
     }
-    list $drains [list $ydd $yss $above(trim1) $above(trim0) $below(trim1) $below(trim0)] $east [expr {$above(trim0) + 0.5}]
+    list $drains [list $yp $yss $above(trim1) $above(trim0) $below(trim1) $below(trim0)] $east [expr {$above(trim0) + 0.5}]
 }
 
 # tiers over the loads, each with a band of tap lines below its switches; the shared lines
