@@ -495,3 +495,20 @@ With eight codes the worst bandwidth is already the bound that no number of code
 A fourth, smaller attempt took capacitance off fcg_out and the taps of R1 with the kept post-amplifier. The low-range switch M6 at 10 µm and 8 µm raised the worst bandwidth from 5.584 GHz to 5.628 and 5.673 GHz, but p1db_low at ss_cold fell from 1.38 mA to 1.19 mA and 0.99 mA (``compression`` bench, schematic, ``build/scratch/k_m6_10_comp`` and ``k_m6_8_comp``), so 8 µm breaks the row and 10 µm halves its margin for 0.8 % of bandwidth. MSA at 12 µm and 8 µm, and MSA at 12 µm with MSB at 16 µm, gave 5.592, 5.600 and 5.608 GHz, because their on-resistance lengthens codes 0 to 2 as much as their off capacitance shortens code 3 (code 2 at tt fell from 6.98 GHz to 6.68 GHz with MSA at 8 µm). Both were dropped, and M6, MSA and MSB keep their widths.
 
 The pair at 28 µm with C1A and C1B at 12.5 µm left little room elsewhere. The ``psrr`` bench gave −13.4 dB at ff_cold_wcs against the goal of −12 dB, the flatness of the high range fell to −1.55 dB at ss_hot, and the peaking of 2.62 dB at ff_cold_wcs left 0.38 dB of the peaking row for the extraction, which had added 0.33 dB there before. The ``ac`` and ``psrr`` benches were then run at the eight corners of ``signoff/arcrx.toml`` on three smaller steps (schematic, ``build/runs/x_24_10.5``, ``x_28_10.5`` and ``x_28_9.5``). The pair at 28 µm alone costs the supply rejection, not the capacitor: −13.6 dB and −14.0 dB at ff_cold with C1 at 10.5 µm and 9.5 µm, against −17.0 dB with the pair at 24 µm and C1 at 10.5 µm. The design now carries the pair at 24 µm and C1A and C1B at 10.5 µm. At the host's code it gives a worst zt_high of 55.30 dBΩ (ss_switch_wcs) and a worst bw_high of 5.484 GHz (ss_switch_bcs), peaking of 2.06 dB (ff_cold_wcs), psrr_db of −17.0 dB (ff_cold) and a flatness of −0.88 dB at ss_hot, while noise_high is 29.22 pA/√Hz at ss_hot, p1db_low 1.25 mA at ss_switch_bcs, loop_pm 76.9°, startup 26.3 µs and power 22.08 mW at tt (``noise``, ``compression``, ``loop``, ``startup``, ``prbs`` and ``trim`` at the eight corners, ``build/runs/y_checks``). The bandwidth goal of 5.5 GHz is not reached on the schematic at ss_switch_bcs, and extraction will take more.
+
+Four-copy replica in the layout
+-------------------------------
+
+The replica was first to be drawn as one input stage of four times the width. LVS of the flattened schematic keeps g1, x, step and low_range_b of each of the four copies apart (31 NMOS and 10 PMOS in the schematic with parallel devices merged, against 16 and 4 in that drawing), so only the devices whose every terminal is a core net merge (R1, R4 and M5 of the copies). Each copy is therefore drawn whole, with its own M1, M2 and M3 units in the matched rows, its own R3, R2, R5, M7, M6 and range inverter, and the four R4 as one stripe of four times the width.
+
+In the first drawing of the copies, the signal's R3 and R2 shared one stripe array each with those of the copies, and every g1 and x end reached its trunk over Metal5. The signal's g1 then coupled 1.5 fF to the g1 of the copy beside it and its x 1.9 fF to a copy's x, and the copies' four M6 sat between R1 and the post-amplifier loads, which lengthened the outp and outn straps (outp 7.2 fF of wiring against 4.6 fF before). The channel's ``ac`` bench at ss_hot gave bw_high 4.935 GHz on the extracted core, below the 5.0 GHz row, and ``core_ac`` 5.22 GHz (``signoff sim signoff/arcrx.toml ac --corner ss_hot`` and ``signoff run signoff/core.toml``). The signal's R3 and R2 now stand alone in the columns nearest the rows and join their straps on Metal3, as before, the copies' M6 sit beyond the outp load, and the fcg_ref trunk runs two unit pitches from the axis rather than one, beside the outp trunk. The same runs then gave 5.016 GHz and 5.32 GHz.
+
+Trim switches and decoders in the layout
+----------------------------------------
+
+The switches and the decoders were first drawn from kit devices with guard rings of their own and gate contacts on one end only, as the matched rows use them. The kit's DRC then found the pSD of each PMOS 0.22 µm beyond the gate at the end without a contact, against the 0.30 µm of rule pSD.i, and the uncontacted gate end of each 0.5 µm NMOS 0.22 µm from the pSD of its own ring (pSD.j). The switches and the decoders' PMOS now have gate contacts at both ends, the unused one under a Metal2 bar. The decoders' NMOS have no rings of their own but share one ring around the row, with the gate contact below the finger. Their drains first took Via1 on the finger itself, 0.14 µm from the gate contact's Metal1, so each drain now rises on a Metal1 strip to a via stack above the finger.
+
+Trim taps over long parallel lines
+----------------------------------
+
+Every tap of R1 first reached its switch up one common zone east of the switch tiers, at a pitch of 0.5 µm, and back west in its tier's band. The extraction then put 22 to 29 fF of wiring on each tap of the signal path and up to 48 fF on those of the copies, most of it between neighbouring lines of the zone, and the channel's ``ac`` bench at ss_cold_bcs on the longest code gave bw_high 5.33 GHz on the extracted core against 5.82 GHz on the schematic core (``signoff sim signoff/arcrx.toml ac --corner ss_cold_bcs``, with and without ``--schematic``). The taps of the first tier's two paths, the signal's among them, now go straight to their switches with 4 to 6.5 fF, and the other copies' lines run 1 µm apart with 15 to 23 fF. The same run now gives 5.62 GHz, and ss_hot on the shortest code went from 5.385 GHz to 5.392 GHz.
