@@ -163,3 +163,27 @@ def test_a_run_starts_from_an_empty_folder(project, monkeypatch):
     monkeypatch.setattr(crossed, "run_logged", lambda *arguments: 1)
     crossed.run(["ac"])
     assert not (project / crossed.RUNS / "ac").exists()
+
+
+def test_rows_of_the_configuration_join_the_locked_ones_once(project):
+    (project / "benches" / "crossed.toml").write_text(CONFIG + """
+[[spec]]
+name = "gain"
+figure = "ac.gain_db"
+min = 54
+
+[[spec]]
+name = "ripple"
+figure = "psrr.psrr_db"
+max = -12
+stretch = true
+""")
+    for bench, text in (("ac", "gain_db = 55"), ("dc", "drop_v = 0.2\npower_mw = 20"), ("psrr", "psrr_db = -10")):
+        for corner in ("slow_cold_high", "fast_hot_low"):
+            folder = crossed.run_folder(bench, corner)
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text(text + "\n")
+    crossed.table()
+    text = (project / "doc" / "crossed.rst").read_text()
+    assert text.count("   * - gain") == 1
+    assert "ripple at slow_cold_high" in text and "ripple at fast_hot_low" in text
