@@ -4,17 +4,18 @@ arcrx
 
 arcrx is one lane of a 10 Gb/s optical receiver front end for chip-to-chip optical I/O in IHP SG13G2. It converts the current of a 150 fF photodiode into a differential CML signal, with a transimpedance of at least 54 dBΩ over at least 5 GHz and no inductor. It is built from sg13_lv MOS devices, rsil resistors and cap_cmim capacitors only.
 
-The input stage is a feed-forward common-gate (FCG) stage. A two-device booster (M2, M3) drives the gate of the common-gate device M1, which lowers the input impedance to about 9 Ω at 100 MHz (tt, block data of the bench model) at little headroom cost. An identical replica stage on a dummy photodiode, loaded by a capacitor (Crep) in place of the post-amplifier's input and followed by an RC low-pass, gives the reference, so the channel is pseudo-differential from its first node. A resistively loaded post-amplifier with an RC-degenerated equalizing zero and a CML buffer follow. A gm-C integrator senses the outputs and sinks the average photocurrent at the input through M5, which holds the operating point and the output offset from 0 to 500 µA of DC photocurrent. The pin low_range lowers the input stage's load for strong lanes.
+The input stage is a feed-forward common-gate (FCG) stage. A two-device booster (M2, M3) drives the gate of the common-gate device M1, which lowers the input impedance to about 9 Ω at 100 MHz (tt, block data of the bench model) at little headroom cost. A replica of the input stage on a dummy photodiode gives the reference, so the channel is pseudo-differential from its first node. The replica is four copies of the input stage on four copies of the dummy photodiode, loaded like the signal stage and not filtered, so its output follows vdd as the signal stage's does at every frequency and adds a quarter of the signal stage's noise power. A resistively loaded post-amplifier with an RC-degenerated equalizing zero and a CML buffer follow. A gm-C integrator senses the outputs and sinks the average photocurrent at the input through M5, which holds the operating point and the output offset from 0 to 500 µA of DC photocurrent. The pin low_range lowers the input stage's load for strong lanes. The pins trim1 and trim0 set the length of the load R1 in both input stages, and the host chooses the code from rmon, a copy of iref through an rsil resistor drawn beside R1, so the transimpedance and the bandwidth stay centred over process and temperature.
 
 ::
 
    photodiode                                                                     next-stage CML pair
    i_ph || 150 fF -- 50 ohm --+-- in ----[fcg, signal]---- fcg_out ---+
                                                                        +--[postamp]-- pa_p, pa_n --[buffer]--+-- outp, outn -->
-   dummy photodiode -- ref_in --[fcg, replica]-- RC low-pass -- fcg_ref --+                                   |
-                                                                                                              |
+   dummy photodiode x4 -- ref_in --[fcg x4, replica]------- fcg_ref --+                                   |
+                                                                                                          |
                 ctrl (gate of the signal fcg's DC sink M5) <--------------[dcloop] <-- rsil isolation, RC ----+
-   iref -->[bias: mirrors, vb replica, constant-gm, Vgs/R]--> vb, sink_ref, nb_ota, nb_pa, nb_buf
+   iref -->[bias: mirrors, vb replica, constant-gm, Vgs/R, monitor copy]--> vb, sink_ref, nb_ota, nb_pa, nb_buf, rmon
+   trim1, trim0 --> R1 of both input stages
 
 Pins
 ====
@@ -35,9 +36,15 @@ Pins
    * - low_range
      - input
      - CMOS level. Low selects the high range, high selects the low range.
+   * - trim1, trim0
+     - input
+     - CMOS levels. The code of R1's length in both input stages, in Gray order (below).
    * - iref
      - input
      - 50 µA reference current, pushed into the pin.
+   * - rmon
+     - output
+     - Monitor of the die's rsil: a 50 µA copy of iref through about 5.1 kΩ of rsil to vss, 0.2553 V at tt. Read it with a high input impedance (10 MΩ or more), because every 1 MΩ of load moves the reading by 0.5 %.
    * - vdd, vss
      - supply
      - Supply and ground.
@@ -87,7 +94,7 @@ Every figure of this datasheet holds under these conditions, which are those of 
      -
      -
 
-The corners are tt (1.2 V, 27 °C), ss_hot (1.08 V, 100 °C), ss_cold (1.08 V, 0 °C) and ff_cold (1.32 V, 0 °C), with the kit's worst-case resistor and capacitor models at the slow corners and best-case ones at ff_cold. The sign-off also runs ff_cold_wcs (1.32 V, 0 °C, fast transistors with worst-case passives), which the table below leaves out.
+The corners are tt (1.2 V, 27 °C), ss_hot (1.08 V, 100 °C), ss_cold (1.08 V, 0 °C) and ff_cold (1.32 V, 0 °C), with the kit's worst-case resistor and capacitor models at the slow corners and best-case ones at ff_cold. The sign-off also runs four corners that the table below leaves out: ff_cold_wcs (1.32 V, 0 °C, fast transistors with worst-case passives), ss_cold_bcs (1.08 V, 0 °C, slow transistors with best-case passives), and the two switch points of the trim table, ss_switch_bcs (1.08 V, 39 °C, best-case passives) and ss_switch_wcs (1.08 V, 69 °C, worst-case passives). Every figure is taken at the code that the host sets at that corner.
 
 .. include:: characteristics.rst
 
@@ -96,6 +103,53 @@ The characteristics come from one ``make datasheet`` run on the design as commit
 .. include:: crossed.rst
 
 The crossing of fast transistors with worst-case passives (ff_cold_wcs) was first run the same way. It is now a corner of the sign-off, after the replica's booster peaked 3.27 dB there without Crep (``doc/design_review.rst``, R28).
+
+Transimpedance trim
+===================
+
+The transimpedance rests on R1, and every pole of the channel is an rsil pole, so rsil's spread over process and temperature (+3100 ppm/K, and a monitor reading of 0.77 to 1.35 of its tt value over the sign-off's corners) would pull the transimpedance and the bandwidth apart. R1 in each input stage is therefore four series rsil pieces of 0.5 µm width, and PMOS switches from vdd to the taps short the pieces nearest vdd, so that no switch loads fcg_out. The code on trim1 and trim0 sets R1's length, and the replica's four copies always carry the same code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 24 40
+
+   * - Code
+     - trim1
+     - trim0
+     - R1 (rsil, 0.5 µm wide)
+     - Used for
+   * - 0
+     - 0
+     - 0
+     - 14.7 µm
+     - high-resistance rsil (slow and hot)
+   * - 1
+     - 0
+     - 1
+     - 18.3 µm
+     -
+   * - 2
+     - 1
+     - 1
+     - 22.7 µm
+     - typical rsil
+   * - 3
+     - 1
+     - 0
+     - 33.7 µm
+     - low-resistance rsil (best-case passives, cold)
+
+The host reads rmon, divides it by its tt value V_TT = 0.2553 V, and sets the code from the table below (``arcrx/trim.py``). Its thresholds come from ac runs of every code from 0 °C to 100 °C at ss and 1.08 V with best-case and with worst-case passives, placed so that at every monitor reading every code that the host may hold meets zt_high and bw_high. The monitor's error is 0.30 to 0.36 % (one sigma over 30 mismatch samples of the dc bench at tt, ss_hot, ss_cold_bcs and ff_cold, schematic), and the table is judged with three sigma of it and with its hysteresis of 0.01.
+
+.. include:: trim_table.rst
+
+The host procedure is:
+
+#. After power-up, wait for the channel to settle (the startup row, 100 µs), read rmon, and set the code from the column for power-up.
+#. While the link is idle, read rmon again, as the die warms. Keep the code while the reading stays within its window of the last column, and otherwise step to the neighbouring code, one step at a time.
+#. Change the code only while the lane's data may be dropped. A step of R1 moves fcg_out and fcg_ref by about 0.1 V while the half-eye is a few millivolts, and the DC loop settles afterwards.
+
+The table is in Gray order, so each step changes one pin and one switch, and each input stage decodes the pins with its own identical gates from the same pin nets, so both stages switch together. Every bench of the sign-off plays the host (``benches/host.inc``, generated from ``arcrx/trim.py``): it finds the operating point, reads rmon, sets the code with alterparam and reset, and prints the code read back from its own circuit. The bench ``trim`` runs the channel's ac at every code that the host may hold at its corner and holds the worst to the zt_high and bw_high limits (rows trim_zt_high and trim_bw_high of ``signoff/arcrx.toml``).
 
 Channel model
 =============
@@ -304,7 +358,7 @@ Each plot is generated by ``arcrx/datasheet.py`` from the ``make datasheet`` run
 Supply
 ------
 
-Ripple on vdd is not rejected above a few MHz. At tt it reaches the differential output at −3.4 dB at 100 MHz and −1.7 dB at 1 GHz, and at every corner at up to +8.4 dB near 6 GHz. At tt, 1 mV of ripple at 100 MHz is equivalent to about 1.1 µA of photocurrent, against a sensitivity of 39.7 µA pp. The replica's low-pass capacitor returns to vdd, so above about 10 MHz fcg_ref follows the supply once, while fcg_out follows it about 1.35 times through the booster's resistors, and the stages after the core amplify the difference. The supply of arcrx must therefore be filtered or regulated for the lane's wanted sensitivity. The specification sets no limit on it, and the design review keeps the case as R27.
+The replica cancels the supply. Its four copies are loaded like the signal stage and carry no low-pass, so fcg_ref follows vdd as fcg_out does, and ripple on vdd reaches the differential output at −15.0 dB or less from 1 MHz to 5 GHz in either range at every corner of the sign-off (bench psrr, extracted core, worst at ss_hot on code 0). The reference of the replica's DC sink, sink_ref, is filtered by a long NMOS and 2 pF of cap_cmim, so that its ripple, which reaches the replica's sink alone, stays 46 to 50 dB below the supply's at 1 MHz (schematic). The supply of the next stage is not part of this figure, because the bench gives the load its own quiet supply.
 
 Layout and area
 ===============
