@@ -363,10 +363,10 @@ The replica cancels the supply. Its four copies are loaded like the signal stage
 Layout and area
 ===============
 
-The core (both input stages, the replica low-pass and the post-amplifier) is drawn by ``layout/core.tcl``. The signal and replica input stages share one symmetry axis, with M1, M2 and M3 of both paths interdigitated in common-centroid order between dummies and R1 interleaved. The post-amplifier pair sits on the axis in common-centroid order with its tails mirrored about it. The replica's load Crep lies over the middle of Rf. ``signoff run signoff/core.toml`` finds no DRC error and an LVS match, and gives core.area_um2 = 7652.9 µm² in CI. The buffer, the DC loop and the bias are not drawn.
+The core (the signal input stage, the four replica copies, the trim switches and decoders, the monitor resistor and the post-amplifier) is drawn by ``layout/core.tcl``, which sources the drawing primitives of ``layout/primitives.tcl``. M1, M2 and M3 of the signal path and of the four replica copies are interdigitated in two-finger units in matched rows between dummies, with the signal's units in the middle. The replica copies are drawn whole, because LVS keeps each copy's internal nets apart. R1 of every path is four series rsil pieces above the post-amplifier pair, the signal's on the axis, and the monitor resistor lies among them in the same width and orientation, so that it tracks R1. The trim switches and their decoders sit in tiers above the loads, away from fcg_out, with one tap line for each path. The input node and the vss return run on wide straps over several metals. The post-amplifier pair sits on the axis in common-centroid order with its tails mirrored about it. ``signoff run signoff/core.toml`` finds no DRC error and an LVS match, and gives core.area_um2 = 19138 µm². The four-copy replica and the trim take most of the growth from 7653 µm². The buffer, the DC loop and the bias are not drawn.
 
 .. figure:: core_layout.png
 
-   The drawn core, 53.4 µm by 143.3 µm (``make plot``).
+   The drawn core, 69.1 µm by 277.0 µm (``make plot``).
 
 .. include:: area.rst

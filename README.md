@@ -1,15 +1,16 @@
 # arcrx
 
-arcrx is one lane of a 10 Gb/s optical receiver front end for chip-to-chip optical I/O, in the IHP SG13G2 process. It turns the current of a 150 fF photodiode into a differential CML signal with no inductor, from sg13_lv MOS devices, rsil resistors and cap_cmim capacitors only. The input stage is a feed-forward common-gate (FCG) stage, in which a two-device booster (M2, M3) drives the gate of the common-gate device M1, so the input impedance stays low at little headroom cost. An identical replica FCG on a dummy photodiode, loaded like the signal stage and low-passed, gives the reference, so the channel is pseudo-differential from its first node. A resistively loaded post-amplifier with an RC-degenerated equalizing zero and a CML buffer follow. The post-amplifier tails run on a constant-gm current, and the buffer tail on a Vgs-over-rsil current that holds the buffer's load drop, and so the output common mode, nearly flat over corners. A gm-C integrator senses the outputs and sinks the average photocurrent at the input, which holds the operating point and the output offset from 0 to 500 µA of DC photocurrent. The pin low_range lowers the FCG load for strong lanes.
+arcrx is one lane of a 10 Gb/s optical receiver front end for chip-to-chip optical I/O, in the IHP SG13G2 process. It turns the current of a 150 fF photodiode into a differential CML signal with no inductor, from sg13_lv MOS devices, rsil resistors and cap_cmim capacitors only. The input stage is a feed-forward common-gate (FCG) stage, in which a two-device booster (M2, M3) drives the gate of the common-gate device M1, so the input impedance stays low at little headroom cost. A replica FCG of four copies on four copies of a dummy photodiode, loaded like the signal stage and not filtered, gives the reference, so the channel is pseudo-differential from its first node and rejects ripple on vdd. A resistively loaded post-amplifier with an RC-degenerated equalizing zero and a CML buffer follow. The post-amplifier tails run on a constant-gm current, and the buffer tail on a Vgs-over-rsil current that holds the buffer's load drop, and so the output common mode, nearly flat over corners. A gm-C integrator senses the outputs and sinks the average photocurrent at the input, which holds the operating point and the output offset from 0 to 500 µA of DC photocurrent. The pin low_range lowers the FCG load for strong lanes. The pins trim1 and trim0 set the length of the FCG load R1 in both FCGs, and the host chooses the code from rmon, a copy of iref through an rsil resistor drawn beside R1, so the transimpedance and the bandwidth stay centred over process and temperature.
 
 ```
  photodiode                                                                     next-stage CML pair
  i_ph || 150 fF -- 50 ohm --+-- in ----[fcg, signal]---- fcg_out ---+
                                                                      +--[postamp]-- pa_p, pa_n --[buffer]--+-- outp, outn -->
- dummy photodiode: 150 fF cap_cmim -- 50 ohm rsil -- ref_in --[fcg, replica]-- RC low-pass -- fcg_ref --+       |
-                                                                                                              |
-              ctrl (gate of the signal fcg's DC sink M5) <--------------[dcloop] <-- rsil isolation, RC ------+
- iref -->[bias: mirrors, vb replica, constant-gm, Vgs/R]--> vb, sink_ref, nb_ota, nb_pa, nb_buf
+ dummy photodiode x4: 150 fF cap_cmim -- 50 ohm rsil -- ref_in --[fcg x4, replica]-- fcg_ref --+           |
+                                                                                                          |
+              ctrl (gate of the signal fcg's DC sink M5) <--------------[dcloop] <-- rsil isolation, RC --+
+ iref -->[bias: mirrors, vb replica, constant-gm, Vgs/R, monitor copy]--> vb, sink_ref, nb_ota, nb_pa, nb_buf, rmon
+ trim1, trim0 --> R1 of both FCGs;  rmon: 50 uA through the monitor rsil beside R1
 ```
 
 | pin | direction | function |
@@ -17,8 +18,12 @@ arcrx is one lane of a 10 Gb/s optical receiver front end for chip-to-chip optic
 | in | input | photodiode current (light flows into the pin) |
 | outp, outn | output | CML output, outp − outn positive with light |
 | low_range | input | CMOS level; 0 selects the high range, 1 the low range |
+| trim1, trim0 | input | CMOS levels; the code of R1's length in Gray order (0 = 00 shortest, 1 = 01, 2 = 11, 3 = 10 longest), set by the host from rmon |
 | iref | input | 50 µA reference current, pushed into the pin |
+| rmon | output | monitor of the die's rsil, 0.2553 V at tt; read with 10 MΩ or more of input impedance |
 | vdd, vss | supply | 1.08 V to 1.32 V, 0 °C to 100 °C |
+
+The host reads rmon after power-up, divides it by 0.2553 V and sets the code from the table in `arcrx/trim.py` (printed in the datasheet, section "Transimpedance trim"), and reads it again while the link is idle, stepping one code at a time with hysteresis. The code changes only while the lane's data may be dropped.
 
 ## Results
 
@@ -62,28 +67,30 @@ Supply ripple is not rejected above a few MHz. It reaches the differential outpu
 ## Use
 
 ```
-make          # netlists from the schematics, then every bench at tt with its figures
+make          # netlists from the schematics and the host step from arcrx/trim.py, then every bench at tt with its figures
 make layout   # the core's GDS from layout/core.tcl
 make report   # device currents and saturation margins, from the schematic, 30 samples at each corner
 make model    # the channel model fitted at each corner (bench model), into build/datasheet/model
 make records  # PRBS15 and PRBS31 records through each corner's model, with noise and compression
 make datasheet  # every bench and the model at the four corners, the records, then the datasheet's plots and tables
 make crossed  # every bench once at the crossed corners of benches/crossed.toml, then doc/crossed.rst
-make model-check  # the model at tt held to the zt_high and bw_high limits
+make codestep # the trim code stepped in the middle of a PRBS7 record at ss_switch_wcs, with the bits lost
+make rc       # core_ac and the channel's ac with wire, via and contact resistance extracted too (slow)
+make model-check  # the model at ss_cold_bcs held to the zt_high and bw_high limits
 make plot     # doc/core_layout.png from the GDS
 make check    # the Python tests, signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-The project needs ngspice, xschem, Magic, KLayout's Python module (for the plot), the SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges every row of `signoff/arcrx.limits.toml` over the corners and the mismatch run, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows and parts that are not met or not built yet, with their best figures. `.ci/run` installs what the checks use and runs `make check`.
+The project needs ngspice, xschem, Magic, KLayout's Python module (for the plot), the SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on the design machines. `signoff run` judges every row of `signoff/arcrx.limits.toml` and the project's own rows and goals of `signoff/arcrx.toml` over the corners and the mismatch run, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of rows and parts that are not met or not built yet, with their best figures. `.ci/run` installs what the checks use and runs `make check`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells | xschem schematics and symbols: the leaf cells fcg, postamp, buffer, dcloop and bias, and the levels core and arcrx |
-| benches | ngspice testbenches, one per bench of the sign-off, the parts that they share, the model's block simulations (`model/`), the schematic device report (`report.sp`, `report.toml`), the datasheet's own benches (`response.sp`, `psrr.sp`, `datasheet.toml`) and the crossed corners (`crossed.toml`) |
-| arcrx | measurement code (`measure.py`), the figures of each bench (`post.py`), the PRBS source writer (`patterns.py`), the channel model (`model.py`) and its bench (`model_bench.py`), the long records (`records.py`), the datasheet's generator (`datasheet.py`) and the crossed-corner runs and their table (`crossed.py`) |
-| layout | the Magic script that draws the core, and the script that draws its picture |
+| benches | ngspice testbenches, one per bench of the sign-off, the parts that they share, the host step that every bench includes (`host.inc`, generated from `arcrx/trim.py`), the model's block simulations (`model/`), the schematic device report (`report.sp`, `report.toml`), the datasheet's own benches (`response.sp`, `codestep.sp`, `datasheet.toml`) and the crossed corners (`crossed.toml`) |
+| arcrx | measurement code (`measure.py`), the figures of each bench (`post.py`), the PRBS source writer (`patterns.py`), the channel model (`model.py`) and its bench (`model_bench.py`), the host's trim table (`trim.py`) and the trim bench (`trim_bench.py`), the resistance-extraction runs (`rc.py`), the long records (`records.py`), the datasheet's generator (`datasheet.py`) and the crossed-corner runs and their table (`crossed.py`) |
+| layout | the Magic script that draws the core, the drawing primitives that it sources (`primitives.tcl`), and the script that draws its picture |
 | signoff | the sign-off configurations of the channel (`arcrx.toml`) and of the drawn core (`core.toml`), the locked limits and the pending list |
 | tests | tests of the measurement code, the model, the records and the datasheet's figures, their inputs in `tests/cases`, and the planted faults in `tests/faults` |
 | doc | the datasheet (`datasheet.rst`) with its generated tables and plots, the design review (`design_review.rst`) and the design failures met on the way (`failures.rst`) |
