@@ -512,3 +512,8 @@ Trim taps over long parallel lines
 ----------------------------------
 
 Every tap of R1 first reached its switch up one common zone east of the switch tiers, at a pitch of 0.5 µm, and back west in its tier's band. The extraction then put 22 to 29 fF of wiring on each tap of the signal path and up to 48 fF on those of the copies, most of it between neighbouring lines of the zone, and the channel's ``ac`` bench at ss_cold_bcs on the longest code gave bw_high 5.33 GHz on the extracted core against 5.82 GHz on the schematic core (``signoff sim signoff/arcrx.toml ac --corner ss_cold_bcs``, with and without ``--schematic``). The taps of the first tier's two paths, the signal's among them, now go straight to their switches with 4 to 6.5 fF, and the other copies' lines run 1 µm apart with 15 to 23 fF. The same run now gives 5.62 GHz, and ss_hot on the shortest code went from 5.385 GHz to 5.392 GHz.
+
+Resistance of the redrawn core
+------------------------------
+
+``make rc`` on the redrawn core (trim and four-copy replica drawn, post-amplifier pair still at 20 µm) gave ``core_ac`` at ss_hot 4.52 GHz as read and 4.59 GHz at equal transimpedance, against 4.68 GHz before the redraw, and the channel's ``ac`` 3.98 GHz at ss_hot as read, against 4.41 GHz, while the capacitance-only figures of the same layout were 5.69 GHz and 5.39 GHz. The channel's ``ac`` at ff_cold with resistance stalled in gmin stepping and was stopped after about 50 minutes, and so was the channel's run with R1_4 shortened, so those rows of the table are missing. The cause of the further loss was not traced. The tap lines from R1 to the switches, which lie in series with R1 on the shorter codes and run up to a few tens of micrometres for the replica copies, are one candidate that was not checked. The gap stays in ``signoff/pending``.
