@@ -252,3 +252,33 @@ The signed-off lane was reviewed from its netlists, its sign-off figures at five
      - serious
      - None beyond the check. Compression and the offset samples still hold there.
      - ``compression`` and ``dc`` at ss_cold_bcs in the sign-off, and ``make report``.
+
+Findings of the margin work
+---------------------------
+
+These cases were found while building the trim and the supply-matched replica, by reading the redrawn core's extraction and by the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R37
+     - The replica is four whole copies of the input stage, each with its own trim decoder, so the pins drive five decoders rather than one driver for both stages. In the drawing the tap lines from R1 to the switches of three copies carry 15 to 23 fF of wiring against about 5 fF on the signal's.
+     - minor
+     - None in this design. The decoders are identical and take the same pin nets, and a shared decoder in core would need the switch gates as fcg pins.
+     - ``make codestep`` (bits lost at each step) and ``psrr`` at every corner of the sign-off.
+   * - R38
+     - ff_cold_wcs, the post-amplifier pair at 28 µm. The wider pair gained 0.6 dB of transimpedance at the switch points, but took the supply rejection to −13.4 dB against the goal of −12 dB and the peaking to 2.62 dB, 0.38 dB below the row before extraction (schematic).
+     - serious
+     - The pair is 24 µm and the equalizing halves 10.5 µm, which keep −15.0 dB and 2.42 dB on the extracted core.
+     - ``psrr`` and ``ac`` at every corner, the goal on psrr, and the peaking row.
+   * - R39
+     - With resistance extracted, the channel's ``ac`` at ff_cold stalls in gmin stepping, so ``make rc`` does not finish.
+     - minor
+     - None yet. The capacitance-only sign-off is unaffected.
+     - ``signoff/pending`` (make-rc).
