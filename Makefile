@@ -58,7 +58,7 @@ benches: netlist
 # device currents and saturation margins need device names, which only the schematic keeps
 report: netlist
 	@echo "== device report, schematic (not the extracted core), 30 mismatch samples a corner"
-	@for corner in $(CORNERS); do \
+	@for corner in $(CORNERS) ss_cold_bcs; do \
 		signoff sim benches/report.toml report --schematic --corner $$corner --samples 30 --out build/report || exit 1; \
 	done
 
