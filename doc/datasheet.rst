@@ -98,7 +98,7 @@ The corners are tt (1.2 V, 27 °C), ss_hot (1.08 V, 100 °C), ss_cold (1.08 V, 0
 
 .. include:: characteristics.rst
 
-The characteristics come from one ``make datasheet`` run on the design as committed. The same rows, judged by ``signoff run signoff/arcrx.toml`` in CI, give the same worst figures at these four corners. The noise rows are estimated from ngspice's .noise analysis. ngspice transients carry no device noise, so the eye and swing rows are noise-free. The capacitance-only extraction is optimistic for the core's bandwidth. With via, contact and wire resistance extracted as well (scratch runs with ``parasitics = "rc"``), the core alone reaches 4.54 GHz at ss_hot instead of 5.30 GHz and the channel's bw_high 4.31 GHz, while zt_high holds with 54.8 dBΩ at ff_cold (``doc/failures.rst``, "Via and contact resistance of the drawn core").
+The characteristics come from one ``make datasheet`` run on the design as committed. The same rows, judged by ``signoff run signoff/arcrx.toml`` in CI, give the same worst figures at these four corners. The noise rows are estimated from ngspice's .noise analysis. ngspice transients carry no device noise, so the eye and swing rows are noise-free. The capacitance-only extraction is optimistic for the core's bandwidth. With via, contact and wire resistance extracted as well (``make rc``, on the redrawn core before its post-amplifier pair went from 20 µm to 24 µm), the core alone reaches 4.52 GHz at ss_hot instead of 5.69 GHz and the channel's bw_high 3.98 GHz instead of 5.39 GHz (``doc/failures.rst``, "Resistance of the redrawn core").
 
 .. include:: crossed.rst
 

@@ -27,42 +27,47 @@ The host reads rmon after power-up, divides it by 0.2553 V and sets the code fro
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum over the corners, the curves, the channel model and its long records, and the area. Every transistor figure below comes from the whole channel with the core (both input stages, the replica low-pass and the post-amplifier) drawn, extracted by the sign-off and simulated in place of its schematic, while the buffer, the DC loop and the bias stay schematic with wire-load estimates. Each is the worst over the corners that its row covers, from `signoff run` in `.ci/run` on a fresh clone of the design as committed here. The corners are the four locked ones (tt, ss_hot, ss_cold, ff_cold) and ff_cold_wcs, fast transistors with worst-case passives, which the project adds because the replica's booster peaked above its limit there before it had its own load (design review R28). The offset row is the worst of 30 mismatch samples at each of the four locked corners. One `make datasheet` run on the same design (`signoff sim benches/datasheet.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` for each bench) gives the same figures at those four corners. The model rows come from the bench model, which fits the channel model to block simulations of the extracted core and the schematic blocks at each corner, and compares its bandwidth with the channel's own .ac.
+The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum over the corners, the curves, the trim and its host procedure, the channel model and its long records, and the area. Every transistor figure below comes from the whole channel with the core (both input stages with their trim, the monitor resistor and the post-amplifier) drawn, extracted by the sign-off (capacitance only) and simulated in place of its schematic, while the buffer, the DC loop and the bias stay schematic with wire-load estimates. Each figure is taken at the code that the host step of the bench sets, and is the worst over the corners that its row covers, from `signoff run` in `.ci/run` on a fresh clone of the design as committed here. The corners are the four locked ones (tt, ss_hot, ss_cold, ff_cold) and four that the project adds: ff_cold_wcs (fast transistors with worst-case passives, design review R28), ss_cold_bcs (slow transistors with best-case passives, 0 °C, 1.08 V, where R1 was shortest before the trim) and the trim table's switch points ss_switch_bcs (39 °C, best-case passives) and ss_switch_wcs (69 °C, worst-case passives), both at ss and 1.08 V. The offset row is the worst of 30 mismatch samples at each of the four locked corners. The model rows come from the bench model, which fits the channel model to block simulations of the extracted core and the schematic blocks at each corner.
 
 | row | requirement | limit | worst | corner | source | status |
 |---|---|---|---|---|---|---|
-| zt_high | high range, midband transimpedance | ≥ 54 dBΩ | 54.33 dBΩ | ff_cold | extracted core | met |
-| bw_high | high range, −3 dB bandwidth with the 150 fF photodiode | ≥ 5.0 GHz | 5.007 GHz | ss_hot | extracted core | met |
-| noise_high | high range, input noise averaged 100 MHz to 5 GHz, from .noise | ≤ 35 pA/√Hz | 26.7 pA/√Hz | ss_hot | extracted core | met |
-| p1db_low | low range, 1 dB compression input, peak-to-peak | ≥ 1.0 mA | 1.40 mA | ss_hot | extracted core | met |
-| offset | high range, output offset over 0 to 500 µA, worst of 30 samples | ≤ 10 mV | 1.98 mV | ss_hot | extracted core | met |
-| eye_high | high range, PRBS7 at 50 µA pp, vertical eye | ≥ 50 % | 74.2 % | ss_hot | extracted core | met |
-| power | supply power in either range | ≤ 24 mW | 12.1 mW | tt only | extracted core | met |
-| vcm_out | output common mode below vdd | ≤ 0.3 V | 0.252 V | ff_cold_wcs | extracted core | met |
+| zt_high | high range, midband transimpedance | ≥ 54 dBΩ | 55.30 dBΩ | ss_switch_wcs | extracted core | met |
+| bw_high | high range, −3 dB bandwidth with the 150 fF photodiode | ≥ 5.0 GHz | 5.237 GHz | ss_switch_bcs | extracted core | met |
+| noise_high | high range, input noise averaged 100 MHz to 5 GHz, from .noise | ≤ 35 pA/√Hz | 30.43 pA/√Hz | ss_hot | extracted core | met |
+| p1db_low | low range, 1 dB compression input, peak-to-peak | ≥ 1.0 mA | 1.25 mA | ss_switch_bcs | extracted core | met |
+| offset | high range, output offset over 0 to 500 µA, worst of 30 samples | ≤ 10 mV | 3.32 mV | ss_hot | extracted core | met |
+| eye_high | high range, PRBS7 at 50 µA pp, vertical eye | ≥ 50 % | 75.9 % | ss_hot | extracted core | met |
+| power | supply power in either range | ≤ 24 mW | 22.05 mW | tt only | extracted core | met |
+| vcm_out | output common mode below vdd | ≤ 0.3 V | 0.249 V | ff_cold_wcs | extracted core | met |
 | function_tt | PRBS7 bit errors in both ranges | 0 | 0 | tt only | extracted core | met |
 | function | PRBS7 bit errors in both ranges | 0 | 0 | every corner | extracted core | met |
-| peaking | peaking of the signal and replica paths in both ranges | ≤ 3 dB | 2.41 dB | ff_cold_wcs | extracted core | met |
-| loop_pm | DC loop phase margin, both ranges at 0 and 500 µA | ≥ 60° | 78.2° | ff_cold_wcs | extracted core | met |
-| startup | settling after a 1 µs supply ramp at 250 µA | ≤ 100 µs | 24.0 µs | ss_hot | extracted core | met |
-| core_bw_high | the core alone, photocurrent to the post-amplifier outputs (`signoff/core.toml`, bench core_ac) | ≥ 5.0 GHz | 5.30 GHz | ss_hot | extracted core | met |
-| model_bw | model bandwidth against the transistors | ≤ 10 % | 1.26 % | ff_cold_wcs | model | met |
-| dr | input dynamic range, model (stretch) | ≥ 28 dB | 33.3 dB | ss_hot | model | met |
+| peaking | peaking of the signal and replica paths in both ranges | ≤ 3 dB | 2.42 dB | ss_hot | extracted core | met |
+| loop_pm | DC loop phase margin, both ranges at 0 and 500 µA | ≥ 60° | 76.9° | ff_cold_wcs | extracted core | met |
+| startup | settling after a 1 µs supply ramp at 250 µA | ≤ 100 µs | 26.6 µs | ss_cold | extracted core | met |
+| trim_zt_high | zt_high over every code that the host may hold (bench trim) | ≥ 54 dBΩ | 55.22 dBΩ | ss_switch_bcs, code 2 | extracted core | met |
+| trim_bw_high | bw_high over every code that the host may hold (bench trim) | ≥ 5.0 GHz | 5.237 GHz | ss_switch_bcs, code 3 | extracted core | met |
+| core_bw_high | the core alone, photocurrent to the post-amplifier outputs (`signoff/core.toml`, bench core_ac) | ≥ 5.0 GHz | 5.68 GHz | ss_hot | extracted core | met |
+| model_bw | model bandwidth against the transistors | ≤ 10 % | 1.43 % | ff_cold_wcs | model | met |
+| dr | input dynamic range, model (stretch) | ≥ 28 dB | 32.7 dB | ss_switch_bcs | model | met |
 
-zt_high and bw_high meet the specification's limits with almost no margin (0.33 dB at ff_cold and 0.13 % at ss_hot), and the schematic targets of 54.5 dBΩ and 5.5 GHz, meant to leave room for extraction, were not reached. Four attempts on these two rows are recorded in `doc/failures.rst`. At tt the transimpedance splits as 331 Ω for the input stage, whose M1 takes 0.90 of the input current (`make report`, schematic), 1.12 for the post-amplifier and 1.73 for the buffer (ac bench, extracted core). The low range sits 7.5 dB below the high range at tt.
+The project's goals, held by `[[goal]]` entries of `signoff/arcrx.toml` on the same run:
 
-The core layout (`layout/core.tcl`, picture in `doc/core_layout.png`) passes the kit's DRC with no error and matches its schematic in LVS, and `signoff run signoff/core.toml` ends SIGNOFF PASS, with the planted M1 unit slip (`tests/faults/core_m1_finger_swapped.patch`) failing LVS as it must. It covers 7652.9 µm² (core.area_um2 from that run), about 53 µm by 143 µm, most of it the 2 pF replica low-pass capacitor, the long rsil resistors and the post-amplifier tails. The sign-off extracts capacitance only. Extraction lowers the core's own bandwidth (core_ac) from 5.85 GHz on its schematic to 5.30 GHz at ss_hot (`signoff sim signoff/core.toml core_ac --corner ss_hot`, with and without `--schematic`). With via, contact and wire resistance extracted as well (`parasitics = "rc"` in scratch copies of both configurations), the same bench gives 4.54 GHz at ss_hot and the channel's bw_high 4.31 GHz, below the 5.0 GHz of both rows, while zt_high holds with 54.8 dBΩ at ff_cold. The capacitance-only figures are therefore optimistic. Three attempts on the gap are recorded in `doc/failures.rst`, and it stands in `signoff/pending`.
+| goal | bound | worst | corner | status |
+|---|---|---|---|---|
+| zt_high at the host's code | ≥ 55.0 dBΩ | 55.30 dBΩ | ss_switch_wcs | met |
+| bw_high at the host's code | ≥ 5.5 GHz | 5.237 GHz | ss_switch_bcs | missed, in `signoff/pending` |
+| noise_high | ≤ 31.5 pA/√Hz | 30.43 pA/√Hz | ss_hot | met |
+| supply rejection (bench psrr, worst out/vdd from 1 MHz to 5 GHz, both ranges, zero photocurrent) | ≤ −12 dB | −15.0 dB | ss_hot | met |
 
-`.ci/run` on a fresh clone ends SIGNOFF PASS for both configurations. For `signoff/arcrx.toml` every row is met, the stretch row dr included, and both circuit faults are caught. For `signoff/core.toml` DRC, LVS and core_bw_high pass and the layout fault is caught. It took 14 min 10 s of wall-clock time on this machine.
+The trim moves the worst margins from a single corner pair to the switch points. Before it, zt_high held by 0.33 dB at ff_cold and bw_high by 0.13 % at ss_hot, and ss, 0 °C, 1.08 V with best-case passives read 51.7 dBΩ. Now ss_cold_bcs reads 55.46 dBΩ and 5.67 GHz on code 3, and the worst margins are 1.30 dB and 4.7 % at the switch points (extracted core). The bandwidth goal of 5.5 GHz is missed at ss_switch_bcs and at ss_hot (5.38 GHz). Four attempts on it are recorded in `doc/failures.rst` ("Margin at the host's code"). They show that a third trim bit would buy only about 0.1 GHz, because ss_hot's own gain-bandwidth sets the bound, so the rest must come from a faster input stage.
 
-The offset figure moved from 2.77 mV to 1.98 mV with the present core. The change added wiring and a capacitor, which set no DC level, so the move is taken to come from the extraction's new device numbering, under which the fixed seeds draw the mismatch in another order. This was not traced further.
+The four-copy replica cancels ripple on vdd (−15.0 dB or better at every corner, against up to +8.4 dB with the old low-pass) for a tt power of 22.05 mW against 12.1 mW before. Power at the fast corners is higher (34.8 mW at ff_cold, schematic), and the power row is judged at tt only, as the specification gives it.
 
-`make crossed` runs every bench once at seven corners that cross the locked ones inside the specification's ranges of supply and temperature (`doc/crossed.rst`). Every row holds there except zt_high at ss process, 0 °C and 1.08 V with best-case passives, which reads 51.7 dBΩ, because the transimpedance follows R1 while the gain after the input stage is held by the constant-gm bias. That case stands in `signoff/pending` (design review R29).
+The core layout (`layout/core.tcl`, picture in `doc/core_layout.png`) passes the kit's DRC with no error and matches its schematic in LVS, and `signoff run signoff/core.toml` ends SIGNOFF PASS, with the planted M1 unit slip (`tests/faults/core_m1_finger_swapped.patch`) failing LVS as it must. It covers 19138 µm² (core.area_um2 from that run), 69.1 µm by 277.0 µm, against 7653 µm² before the four-copy replica and the trim. The sign-off extracts capacitance only. With via, contact and wire resistance extracted as well (`make rc` on the redrawn core before its post-amplifier pair went from 20 µm to 24 µm), core_ac gives 4.52 GHz at ss_hot (4.59 GHz at equal transimpedance) and the channel's bw_high 3.98 GHz, below the 5.0 GHz of both rows. `make rc` does not finish, because the channel's ac at ff_cold with resistance stalls in gmin stepping. Both stand in `signoff/pending`.
 
-The planted faults are the DC loop's integrator inputs swapped (caught by loop_pm), one finger of the interdigitated M1 pair wired to the other path in the core layout (caught by LVS), and the buffer tail drawn at half its width, which the model at tt catches because its high-range transimpedance falls to 52.6 dBΩ (`make model-check` on a patched copy, tt).
+The planted faults are the DC loop's integrator inputs swapped (caught by loop_pm), the host's code table walked from the longest code instead of the shortest (caught by zt_high, 51.3 dBΩ at ff_cold on the schematic), one finger of the interdigitated M1 units wired to another path in the core layout (caught by LVS), and the buffer tail drawn at half its width, which the model at ss_cold_bcs catches through its high-range transimpedance (`make model-check` on a patched copy).
 
-Supply ripple is not rejected above a few MHz. It reaches the differential output at about −3 dB from 100 MHz to 1 GHz and at up to +8.4 dB near 6 GHz (bench psrr of `make datasheet`), because the replica's low-pass capacitor returns to vdd. The specification sets no limit on it, and the datasheet asks for a filtered or regulated supply (design review R27).
-
-`make report` prints device currents and saturation margins from the schematic, because the extracted core has no device names. Over its 30 samples a corner, the post-amplifier and buffer tails dip up to 37 mV and 15 mV into triode at the slow corners, while the offset row holds in every sample. The OTA's folding sources keep at least 67 mV.
+`make report` prints device currents and saturation margins from the schematic, because the extracted core has no device names. At ss_cold_bcs on code 3 fcg_out sits at 0.77 V and the post-amplifier tail 65 mV into triode (design review R36), while compression and the offset samples still hold there.
 
 ## Use
 
