@@ -149,6 +149,8 @@ The host procedure is:
 #. While the link is idle, read rmon again, as the die warms. Keep the code while the reading stays within its window of the last column, and otherwise step to the neighbouring code, one step at a time.
 #. Change the code only while the lane's data may be dropped. A step of R1 moves fcg_out and fcg_ref by about 0.1 V while the half-eye is a few millivolts, and the DC loop settles afterwards.
 
+At ss_switch_wcs each of the three steps, made in the middle of a 10 Gb/s PRBS7 record at 50 µA pp in the high range with 50 ps edges on the pin, lost no bit and moved fcg_out − fcg_ref by at most 1.75 mV beyond its signal (``make codestep``, extracted core), because both input stages switch together. That run has no mismatch between the two stages, so the rule above stands.
+
 The table is in Gray order, so each step changes one pin and one switch, and each input stage decodes the pins with its own identical gates from the same pin nets, so both stages switch together. Every bench of the sign-off plays the host (``benches/host.inc``, generated from ``arcrx/trim.py``): it finds the operating point, reads rmon, sets the code with alterparam and reset, and prints the code read back from its own circuit. The bench ``trim`` runs the channel's ac at every code that the host may hold at its corner and holds the worst to the zt_high and bw_high limits (rows trim_zt_high and trim_bw_high of ``signoff/arcrx.toml``).
 
 Channel model

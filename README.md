@@ -65,6 +65,8 @@ The four-copy replica cancels ripple on vdd (−15.0 dB or better at every corne
 
 The core layout (`layout/core.tcl`, picture in `doc/core_layout.png`) passes the kit's DRC with no error and matches its schematic in LVS, and `signoff run signoff/core.toml` ends SIGNOFF PASS, with the planted M1 unit slip (`tests/faults/core_m1_finger_swapped.patch`) failing LVS as it must. It covers 19138 µm² (core.area_um2 from that run), 69.1 µm by 277.0 µm, against 7653 µm² before the four-copy replica and the trim. The sign-off extracts capacitance only. With via, contact and wire resistance extracted as well (`make rc` on the redrawn core before its post-amplifier pair went from 20 µm to 24 µm), core_ac gives 4.52 GHz at ss_hot (4.59 GHz at equal transimpedance) and the channel's bw_high 3.98 GHz, below the 5.0 GHz of both rows. `make rc` does not finish, because the channel's ac at ff_cold with resistance stalls in gmin stepping. Both stand in `signoff/pending`.
 
+`make codestep` steps the code to each neighbour in the middle of a PRBS7 record at ss_switch_wcs (extracted core): no bit was lost at any of the three steps, and fcg_out − fcg_ref moved by at most 1.75 mV beyond its signal. That run has no mismatch, so the host still changes the code only while data may be dropped.
+
 The planted faults are the DC loop's integrator inputs swapped (caught by loop_pm), the host's code table walked from the longest code instead of the shortest (caught by zt_high, 51.3 dBΩ at ff_cold on the schematic), one finger of the interdigitated M1 units wired to another path in the core layout (caught by LVS), and the buffer tail drawn at half its width, which the model at ss_cold_bcs catches through its high-range transimpedance (`make model-check` on a patched copy).
 
 `make report` prints device currents and saturation margins from the schematic, because the extracted core has no device names. At ss_cold_bcs on code 3 fcg_out sits at 0.77 V and the post-amplifier tail 65 mV into triode (design review R36), while compression and the offset samples still hold there.
