@@ -190,8 +190,8 @@ def run(benches):
             failed.append(bench)
         runs_file().write_text(json.dumps(runs, indent=1) + "\n")
     runs_file().write_text(json.dumps(runs, indent=1) + "\n")
-    if failed:
-        raise MeasureError(f"signoff sim ended non-zero for {', '.join(failed)}; see {RUNS}/BENCH.log")
+    for bench in failed:
+        print(f"== {bench}: signoff sim ended with status {runs[bench]['status']}; see {RUNS}/{bench}.log")
 
 
 def model_configured():
@@ -576,11 +576,11 @@ def worst(values, row):
     return max(values) if "max" in row else min(values)
 
 
+# signoff sim also ends non-zero when a row is missed at a corner that the row itself leaves out (power at
+# ff_cold), so the status is not a verdict; a run that failed leaves figures missing, and reading them fails
 def check_run(runs, bench):
-    if bench not in runs:
+    if bench not in runs or not isinstance(runs[bench].get("status"), int):
         raise MeasureError(f"{RUNS}/runs.json has no run of {bench}")
-    if runs[bench].get("status") != 0:
-        raise MeasureError(f"the run of {bench} ended with status {runs[bench].get('status')}; see {RUNS}/{bench}.log")
 
 
 def spec_row(row, runs):

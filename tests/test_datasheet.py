@@ -200,3 +200,20 @@ def test_device_without_a_size_fails():
         datasheet.device_area("nokit_nmos", {"w": "1u", "l": "1u"})
     with pytest.raises(MeasureError):
         datasheet.netlist_devices(CASES / "area_block.spice", "absent")
+
+
+def test_a_run_that_ended_non_zero_is_read_by_its_figures(tmp_path, monkeypatch):
+    fake_project(tmp_path, monkeypatch)
+    runs = json.loads((tmp_path / "build" / "datasheet" / "runs.json").read_text())
+    runs["prbs"]["status"] = 1
+    row = {"name": "power", "figure": "prbs.power_mw", "max": 24, "corners": ["tt"], "about": "power"}
+    folder = datasheet.run_folder("prbs", "tt")
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("power_mw = 15.4\npower_mw = 22.1\n")
+    assert datasheet.spec_row(row, runs)[2:5] == ["22.1", "22.1", "22.1"]
+    (folder / "run.log").write_text("eye_high_pct = 75\n")
+    with pytest.raises(MeasureError):
+        datasheet.spec_row(row, runs)
+    del runs["prbs"]
+    with pytest.raises(MeasureError, match="no run of prbs"):
+        datasheet.spec_row(row, runs)
