@@ -216,17 +216,9 @@ def psrr_curves(corner):
     return post.complex_columns(run_folder("psrr", corner) / "psrr.dat", 2)
 
 
-def compression_curve(corner, cycles=3):
+def compression_curve(corner):
     """(input peak-to-peak in A, output fundamental amplitude in V) of the compression bench's records."""
-    folder = run_folder("compression", corner)
-    files = sorted(folder.glob("compression_*"), key=post.amplitude_of)
-    if len(files) != 8:
-        raise MeasureError(f"8 compression records are needed and {len(files)} were found in {folder}")
-    inputs, outputs = [], []
-    for path in files:
-        time, (differential, _) = post.real_columns(path, 2)
-        inputs.append(post.amplitude_of(path))
-        outputs.append(measure.fundamental(time, differential, 1e9, cycles))
+    inputs, outputs, _ = post.compression_records(run_folder("compression", corner))
     return np.array(inputs), np.array(outputs)
 
 
@@ -637,7 +629,7 @@ def table():
     lines = [f".. {NOTE} from the run folders in {RUNS} by python3 -m arcrx.datasheet table; do not edit", "",
              "Characteristics", "===============", "",
              "Every figure below is taken over the corners tt, ss_hot, ss_cold and ff_cold, with the typical column at tt. "
-             "The core (both input stages, the replica low-pass and the post-amplifier) is simulated as its extracted layout "
+             "The core (the signal input stage, the four replica copies, the trim, the monitor resistor and the post-amplifier) is simulated as its extracted layout "
              "with capacitance only, and the buffer, the DC loop and the bias as their schematics with wire-load estimates. "
              "A row that names corners holds its limit there, and its minimum and maximum are taken over those corners alone.", ""]
     lines += rst_table("Characteristics over the corners", [12, 36, 8, 8, 8, 10, 7, 14, 8],

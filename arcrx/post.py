@@ -75,7 +75,8 @@ def amplitude_of(path):
     return float(match[1]) * SCALES[match[2]]
 
 
-def compression(folder, count=8, cycles=3):
+def compression_records(folder, count=8, cycles=3):
+    """(input peak-to-peak, output fundamental, final ctrl) of each amplitude, each run on the host's code."""
     files = sorted(folder.glob("compression_*"), key=amplitude_of)
     if len(files) != count:
         raise MeasureError(f"{count} compression records are needed and {len(files)} were found in {folder}")
@@ -89,6 +90,11 @@ def compression(folder, count=8, cycles=3):
         inputs.append(amplitude_of(path))
         outputs.append(measure.fundamental(time, differential, 1e9, cycles))
         control.append(ctrl[-1])
+    return inputs, outputs, control
+
+
+def compression(folder):
+    inputs, outputs, control = compression_records(folder)
     return {"p1db_low_ma": measure.compression_point(inputs, outputs) * 1e3,
             "gain_low_small_ohm": outputs[0] / (inputs[0] / 2),
             "ctrl_largest_v": control[-1]}

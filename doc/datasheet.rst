@@ -178,35 +178,35 @@ The bench ``model`` of ``signoff/arcrx.toml`` (``arcrx/model_bench.py``, decks i
      - Error (%)
      - Peaking, model (dB)
    * - tt
-     - 56.08
-     - 56.09
-     - 7.19
-     - 7.26
-     - 1.00
-     - 1.60
+     - 57.85
+     - 57.85
+     - 6.62
+     - 6.69
+     - 1.03
+     - 1.89
    * - ss_hot
-     - 58.05
-     - 58.08
-     - 4.97
-     - 5.01
-     - 0.76
-     - 1.67
-   * - ss_cold
-     - 55.70
      - 55.72
-     - 6.23
-     - 6.28
-     - 0.71
+     - 55.74
+     - 5.32
+     - 5.38
+     - 1.12
+     - 2.54
+   * - ss_cold
+     - 57.64
+     - 57.66
+     - 5.75
+     - 5.79
+     - 0.69
      - 1.52
    * - ff_cold
-     - 54.33
-     - 54.33
-     - 9.23
-     - 9.34
-     - 1.19
-     - 1.41
+     - 57.92
+     - 57.91
+     - 7.25
+     - 7.22
+     - 0.45
+     - 1.68
 
-The model's compression point in the low range is 2.35 mA at tt, 1.52 mA at ss_hot, 1.88 mA at ss_cold and 3.32 mA at ff_cold, against 2.41, 1.40, 1.62 and 3.73 mA from the compression bench, so the model's dynamic range lies between 1.0 dB below (ff_cold) and 1.3 dB above (ss_cold) what the compression bench would give. Taken with the bench's 1.40 mA at ss_hot, the dynamic range there is 32.5 dB.
+The model's compression point in the low range is 2.03 mA at tt, 1.86 mA at ss_hot, 1.55 mA at ss_cold and 2.67 mA at ff_cold, against 2.16, 1.53, 1.41 and 3.19 mA from the compression bench, so the model's dynamic range lies between 1.6 dB below (ff_cold) and 1.7 dB above (ss_hot) what the compression bench would give. Taken with the bench's 1.53 mA at ss_hot, the dynamic range there is 31.0 dB.
 
 Dynamic range
 -------------
@@ -223,32 +223,32 @@ The sensitivity is the peak-to-peak photocurrent in the high range that gives a 
      - Dynamic range (dB)
      - Optical range (dB)
    * - tt
-     - 39.7
-     - 2.35
-     - 35.4
-     - 17.7
+     - 37.8
+     - 2.03
+     - 34.6
+     - 17.3
    * - ss_hot
-     - 32.9
-     - 1.52
-     - 33.3
-     - 16.6
+     - 43.1
+     - 1.86
+     - 32.7
+     - 16.3
    * - ss_cold
-     - 36.2
-     - 1.88
-     - 34.3
-     - 17.1
+     - 34.2
+     - 1.55
+     - 33.1
+     - 16.6
    * - ff_cold
-     - 45.4
-     - 3.32
-     - 37.3
+     - 37.0
+     - 2.67
+     - 37.1
      - 18.6
 
-The stretch goal of 28 dB is met with 5.3 dB to spare at the worst corner. In optical power the range is half as many decibels, because the photocurrent is proportional to the optical power. With a responsivity of ℛ A/W, the optical modulation amplitude at the sensitivity is :math:`i_s/ℛ`, so at 1 A/W the worst sensitivity (45.4 µA at ff_cold) is −13.4 dBm and the lowest compression point (1.52 mA at ss_hot) is +1.8 dBm.
+The stretch goal of 28 dB is met with 4.7 dB to spare at the worst of these corners (ss_hot). In optical power the range is half as many decibels, because the photocurrent is proportional to the optical power. With a responsivity of ℛ A/W, the optical modulation amplitude at the sensitivity is :math:`i_s/ℛ`, so at 1 A/W the worst sensitivity (43.1 µA at ss_hot) is −13.7 dBm and the lowest compression point (1.55 mA at ss_cold) is +1.9 dBm.
 
 Long records
 ------------
 
-``make records`` runs the model of each corner (from the same ``make datasheet`` run) through a whole PRBS15 period and a 131072-bit PRBS31 segment at 10 Gb/s with 25 ps edges, 50 µA pp in the high range and 1 mA pp in the low range, with its compression and with a seeded Gaussian input noise of the model's own density (``arcrx/records.py``, seed 1). The bathtub is computed from the noise-free record and the output noise, so its tail below 1e-12 comes from analysis and not from counted errors. Every record was received without a bit error, with and without noise. The PRBS31 figures follow. The PRBS15 eyes lie within 1.5 points of them without noise. With noise they lie up to 6.5 points above them, because the shorter record reaches less deep into the noise's tails, except in the low range at ff_cold, where the PRBS15 eye with noise is 6.0 points below.
+``make records`` runs the model of each corner (from the same ``make datasheet`` run) through a whole PRBS15 period and a 131072-bit PRBS31 segment at 10 Gb/s with 25 ps edges, 50 µA pp in the high range and 1 mA pp in the low range, with its compression and with a seeded Gaussian input noise of the model's own density (``arcrx/records.py``, seed 1). The bathtub is computed from the noise-free record and the output noise, so its tail below 1e-12 comes from analysis and not from counted errors. Every record was received without a bit error, with and without noise. The PRBS31 figures follow. The PRBS15 eyes lie within 1.2 points of them without noise. With noise they lie up to 10.2 points above them (high range at ss_hot), because the shorter record reaches less deep into the noise's tails. At ss_hot in the high range the model's bit error ratio at the eye centre is about 2e-12 and the bathtub has no opening at 1e-12, so 50 µA pp is close to the sensitivity there. The sensitivity of the dynamic range above (43.1 µA pp) leaves out the record's inter-symbol interference, which takes the noise-free eye to 71.6 %.
 
 .. list-table:: Long records, PRBS31 (``make records``, model)
    :header-rows: 1
@@ -263,62 +263,62 @@ Long records
      - Output noise (mV rms)
    * - tt
      - high
-     - 94.3
-     - 48.3
-     - 3e-19
-     - 0.41
-     - 1.79
+     - 90.5
+     - 54.2
+     - 9e-21
+     - 0.40
+     - 2.09
    * - ss_hot
      - high
-     - 68.5
-     - 37.9
-     - 9e-16
-     - 0.19
+     - 71.6
+     - 28.7
+     - 2e-12
+     - 0.00
      - 1.87
    * - ss_cold
      - high
-     - 86.6
-     - 53.8
+     - 83.5
+     - 55.1
      - 2e-21
      - 0.36
-     - 1.56
+     - 1.85
    * - ff_cold
      - high
-     - 92.3
-     - 43.0
-     - 2e-15
-     - 0.43
-     - 1.67
+     - 92.8
+     - 55.9
+     - 1e-21
+     - 0.48
+     - 2.07
    * - tt
      - low
-     - 91.5
-     - 88.6
+     - 93.0
+     - 90.0
      - below 1e-100
-     - 0.90
-     - 1.46
+     - 0.88
+     - 1.71
    * - ss_hot
      - low
-     - 80.8
-     - 79.1
+     - 78.1
+     - 75.9
      - below 1e-100
-     - 0.75
-     - 1.57
+     - 0.74
+     - 1.61
    * - ss_cold
      - low
-     - 92.5
-     - 90.6
+     - 88.0
+     - 86.5
      - below 1e-100
-     - 0.85
-     - 1.37
+     - 0.82
+     - 1.65
    * - ff_cold
      - low
-     - 84.5
-     - 85.2
+     - 85.4
+     - 82.1
      - below 1e-100
-     - 0.95
-     - 1.30
+     - 0.93
+     - 1.57
 
-The eye with noise is the worst opening over the record, so it is a 1e-5 rather than a 1e-12 eye. In the low range at ff_cold the eye with noise reads 0.7 points above the noise-free eye. The noise passes through the compressing stages with the signal there, and the cause was not traced further.
+The eye with noise is the worst opening over the record, so it is a 1e-5 rather than a 1e-12 eye.
 
 Curves
 ======
@@ -327,7 +327,7 @@ Each plot is generated by ``arcrx/datasheet.py`` from the ``make datasheet`` run
 
 .. figure:: datasheet_transimpedance.png
 
-   Differential transimpedance in both ranges at every corner (bench ac). The high range holds 54.3 dBΩ or more to 5.0 GHz or beyond. The low range sits 5.7 to 8.7 dB lower.
+   Differential transimpedance in both ranges at every corner (bench ac). The high range holds 55.7 dBΩ or more to 5.38 GHz or beyond, each corner at the code that the host sets there. The low range sits 5.8 to 10.5 dB lower.
 
 .. figure:: datasheet_noise.png
 
@@ -351,7 +351,7 @@ Each plot is generated by ``arcrx/datasheet.py`` from the ``make datasheet`` run
 
 .. figure:: datasheet_high_pass.png
 
-   The DC loop's high-pass corner in both ranges at every corner (bench response, .ac from 1 kHz). It lies between 105 and 225 kHz in the high range and between 48 and 86 kHz in the low range.
+   The DC loop's high-pass corner in both ranges at every corner (bench response, .ac from 1 kHz). It lies between 82 and 300 kHz in the high range and between 41 and 100 kHz in the low range.
 
 .. figure:: datasheet_supply_rejection.png
 

@@ -61,7 +61,7 @@ The project's goals, held by `[[goal]]` entries of `signoff/arcrx.toml` on the s
 
 The trim moves the worst margins from a single corner pair to the switch points. Before it, zt_high held by 0.33 dB at ff_cold and bw_high by 0.13 % at ss_hot, and ss, 0 °C, 1.08 V with best-case passives read 51.7 dBΩ. Now ss_cold_bcs reads 55.46 dBΩ and 5.67 GHz on code 3, and the worst margins are 1.30 dB and 4.7 % at the switch points (extracted core). The bandwidth goal of 5.5 GHz is missed at ss_switch_bcs and at ss_hot (5.38 GHz). Four attempts on it are recorded in `doc/failures.rst` ("Margin at the host's code"). They show that a third trim bit would buy only about 0.1 GHz, because ss_hot's own gain-bandwidth sets the bound, so the rest must come from a faster input stage.
 
-The four-copy replica cancels ripple on vdd (−15.0 dB or better at every corner, against up to +8.4 dB with the old low-pass) for a tt power of 22.05 mW against 12.1 mW before. Power at the fast corners is higher (34.8 mW at ff_cold, schematic), and the power row is judged at tt only, as the specification gives it.
+The four-copy replica cancels ripple on vdd (−15.0 dB or better at every corner, against up to +8.4 dB with the old low-pass) for a tt power of 22.05 mW against 12.1 mW before. Power at the fast corners is higher (34.7 mW at ff_cold, bench prbs of `make datasheet`, extracted core), and the power row is judged at tt only, as the specification gives it.
 
 The core layout (`layout/core.tcl`, picture in `doc/core_layout.png`) passes the kit's DRC with no error and matches its schematic in LVS, and `signoff run signoff/core.toml` ends SIGNOFF PASS, with the planted M1 unit slip (`tests/faults/core_m1_finger_swapped.patch`) failing LVS as it must. It covers 19138 µm² (core.area_um2 from that run), 69.1 µm by 277.0 µm, against 7653 µm² before the four-copy replica and the trim. The sign-off extracts capacitance only. With via, contact and wire resistance extracted as well (`make rc` on the redrawn core before its post-amplifier pair went from 20 µm to 24 µm), core_ac gives 4.52 GHz at ss_hot (4.59 GHz at equal transimpedance) and the channel's bw_high 3.98 GHz, below the 5.0 GHz of both rows. `make rc` does not finish, because the channel's ac at ff_cold with resistance stalls in gmin stepping. Both stand in `signoff/pending`.
 
