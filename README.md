@@ -59,7 +59,7 @@ The project's goals, held by `[[goal]]` entries of `signoff/arcrx.toml` on the s
 | noise_high | ≤ 31.5 pA/√Hz | 30.43 pA/√Hz | ss_hot | met |
 | supply rejection (bench psrr, worst out/vdd from 1 MHz to 5 GHz, both ranges, zero photocurrent) | ≤ −12 dB | −15.0 dB | ss_hot | met |
 
-`.ci/run` on a fresh clone of the design ends SIGNOFF OPEN for `signoff/arcrx.toml`, because the goal on bw_high stands in `signoff/pending`, with every row met and its three faults caught, and SIGNOFF PASS for `signoff/core.toml`. It took 53 min 48 s of wall-clock time on this machine, while the datasheet's runs shared it, against the 30 minutes that CI aims at. The eight corners and the larger extracted core (four replica copies with their trim) make each transient bench slower, the compression bench taking about 7 minutes a corner.
+`.ci/run` on a fresh clone of the design ends SIGNOFF OPEN for `signoff/arcrx.toml`, because the goal on bw_high stands in `signoff/pending`, with every row met and its three faults caught, and SIGNOFF PASS for `signoff/core.toml`. It took 53 min 48 s of wall-clock time on this machine, while the datasheet's runs shared it, against the 30 minutes that CI aims at. The eight corners and the larger extracted core (four replica copies with their trim) make each transient bench slower, the compression bench taking about 7 minutes a corner in that run.
 
 The trim moves the worst margins from a single corner pair to the switch points. Before it, zt_high held by 0.33 dB at ff_cold and bw_high by 0.13 % at ss_hot, and ss, 0 °C, 1.08 V with best-case passives read 51.7 dBΩ. Now ss_cold_bcs reads 55.46 dBΩ and 5.67 GHz on code 3, and the worst margins are 1.30 dB and 4.7 % at the switch points (extracted core). The bandwidth goal of 5.5 GHz is missed at ss_switch_bcs and at ss_hot (5.38 GHz). Four attempts on it are recorded in `doc/failures.rst` ("Margin at the host's code"). They show that a third trim bit would buy only about 0.1 GHz, because ss_hot's own gain-bandwidth sets the bound, so the rest must come from a faster input stage.
 
