@@ -18,7 +18,7 @@ import numpy as np
 
 from arcrx import measure, model
 from arcrx.measure import MeasureError
-from arcrx.post import complex_columns, real_columns
+from arcrx.post import complex_columns, printed_in, real_columns
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ("ac", "noise", "loop", "static", "channel")
@@ -102,12 +102,7 @@ def static_blocks(folder, name):
 
 def host_code(folder):
     """The trim code that the host step set in every block simulation, which must be one and the same."""
-    codes = set()
-    for deck in DECKS:
-        found = re.findall(r"(?m)^trim_code = (\S+)", (folder / f"{deck}.log").read_text(errors="replace"))
-        if not found:
-            raise BenchError(f"{deck}.log prints no trim code")
-        codes.add(float(found[-1]))
+    codes = {printed_in(folder / f"{deck}.log", "trim_code") for deck in DECKS}
     if len(codes) != 1:
         raise BenchError(f"the block simulations ran on trim codes {sorted(codes)}")
     return codes.pop()

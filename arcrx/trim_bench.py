@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from arcrx import measure, post, trim
+from arcrx import post, trim
 from arcrx.measure import MeasureError
 from arcrx.model_bench import BenchError, environment, run_ngspice, write_includes
 
