@@ -102,7 +102,7 @@ The characteristics come from one ``make datasheet`` run on the design as commit
 
 .. include:: crossed.rst
 
-The table above is from the design before the trim and the four-copy replica. The trimmed design was run at these corners with ac, noise, psrr and trim only (README, section Results), and the rest of ``make crossed`` stands in ``signoff/pending``.
+The table above is from the design before the trim and the four-copy replica. The trimmed design was run at these corners with every bench, and every row held (README, section Results), but the trim bench gave no figure at ss_cold_hv, so the table was not regenerated and the case stands in ``signoff/pending``.
 
 The crossing of fast transistors with worst-case passives (ff_cold_wcs) was first run the same way. It is now a corner of the sign-off, after the replica's booster peaked 3.27 dB there without Crep (``doc/design_review.rst``, R28).
 

@@ -65,7 +65,7 @@ The trim moves the worst margins from a single corner pair to the switch points.
 
 The four-copy replica cancels ripple on vdd (−15.0 dB or better at every corner, against up to +8.4 dB with the old low-pass) for a tt power of 22.05 mW against 12.1 mW before. Power at the fast corners is higher (34.7 mW at ff_cold, bench prbs of `make datasheet`, extracted core), and the power row is judged at tt only, as the specification gives it.
 
-The crossed corners of `benches/crossed.toml` were rerun with the trim for ac, noise, psrr and trim (the benches of `make crossed`, started by hand with `-j 4`, extracted core). At the host's code zt_high is 55.46 dBΩ or more and bw_high 5.13 GHz or more (ss_hot_bcs, code 2), noise_high is 30.38 pA/√Hz or less and psrr_db −14.7 dB or less, so every row holds there and the goals of zt_high, noise and supply rejection too, while bw_high misses its goal at ss_hot_bcs, ff_hot_lv and sf_hot_lv. The trim bench refused ss_cold_hv, because the host step's operating point there fell back to a transient operating point in ngspice, although the ac bench at that corner gave 59.64 dBΩ and 7.07 GHz on code 2. The other benches of `make crossed` (dc, loop, compression, prbs, startup) did not finish before this change was committed, so `doc/crossed.rst` still holds the run of the design before the trim, and the ss_cold_hv case stands in `signoff/pending`.
+The crossed corners of `benches/crossed.toml` were rerun with the trim, every bench of `make crossed` by hand with its commands at `-j 4` to `-j 6` (extracted core). At the host's code zt_high is 55.46 dBΩ or more and bw_high 5.13 GHz or more (ss_hot_bcs, code 2), noise_high is 30.38 pA/√Hz or less, psrr_db −14.7 dB or less, p1db_low 1.35 mA or more, eye_high 78.1 % or more with no bit error, vcm_out 0.274 V or less, loop_pm 78.3° or more and startup 20.3 µs or less, so every row holds there, and the goals of zt_high, noise and supply rejection too, while bw_high misses its goal at ss_hot_bcs, ff_hot_lv and sf_hot_lv. The trim bench refused ss_cold_hv, because the host step's operating point there fell back to a transient operating point in ngspice, although the ac bench at that corner gave 59.64 dBΩ and 7.07 GHz on code 2. The table generator refuses a missing figure, so `doc/crossed.rst` still holds the run of the design before the trim, and the ss_cold_hv case stands in `signoff/pending`.
 
 The core layout (`layout/core.tcl`, picture in `doc/core_layout.png`) passes the kit's DRC with no error and matches its schematic in LVS, and `signoff run signoff/core.toml` ends SIGNOFF PASS, with the planted M1 unit slip (`tests/faults/core_m1_finger_swapped.patch`) failing LVS as it must. It covers 19138 µm² (core.area_um2 from that run), 69.1 µm by 277.0 µm, against 7653 µm² before the four-copy replica and the trim. The sign-off extracts capacitance only. With via, contact and wire resistance extracted as well (`make rc` on the redrawn core before its post-amplifier pair went from 20 µm to 24 µm), core_ac gives 4.52 GHz at ss_hot (4.59 GHz at equal transimpedance) and the channel's bw_high 3.98 GHz, below the 5.0 GHz of both rows. `make rc` does not finish, because the channel's ac at ff_cold with resistance stalls in gmin stepping. Both stand in `signoff/pending`.
 
