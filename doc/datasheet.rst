@@ -49,6 +49,8 @@ Pins
      - supply
      - Supply and ground.
 
+The rsil bodies in the schematic netlists are on the kit's substrate net sub!, which a netlist that instantiates arcrx must declare global and tie to vss.
+
 Operating conditions
 ====================
 
@@ -148,8 +150,8 @@ The host reads rmon, divides it by its tt value V_TT = 0.2553 V, and sets the co
 The host procedure is:
 
 #. After power-up, wait for the channel to settle (the startup row, 100 µs), read rmon, and set the code from the column for power-up.
-#. While the link is idle, read rmon again, as the die warms. Keep the code while the reading stays within its window of the last column, and otherwise step to the neighbouring code, one step at a time.
-#. Change the code only while the lane's data may be dropped. A step of R1 moves fcg_out and fcg_ref by about 0.1 V while the half-eye is a few millivolts, and the DC loop settles afterwards.
+#. Read rmon again as the die's temperature moves, and step to the neighbouring code, one step at a time, before the reading leaves the held code's window (last column). zt_high and bw_high are met only for a code inside that window. A code kept while the die moves from one end of the temperature range to the other fails bw_high (code 2 set at 0 °C, at ss_hot) and zt_high (code 0 set at 100 °C, at ss_cold).
+#. Change the code only while the lane's data may be dropped. A step of R1 moves fcg_out and fcg_ref by about 0.1 V while the half-eye is a few millivolts, and the DC loop settles afterwards. A lane that cannot pause its data while the die's temperature moves does not hold these rows.
 
 At ss_switch_wcs each of the three steps, made in the middle of a 10 Gb/s PRBS7 record at 50 µA pp in the high range with 50 ps edges on the pin, lost no bit and moved fcg_out − fcg_ref by at most 1.75 mV beyond its signal (``make codestep``, extracted core), because both input stages switch together. That run has no mismatch between the two stages, so the rule above stands.
 

@@ -282,3 +282,8 @@ These cases were found while building the trim and the supply-matched replica, b
      - minor
      - None yet. The capacitance-only sign-off is unaffected.
      - ``signoff/pending`` (make-rc).
+   * - R40
+     - One code kept across the temperature range fails bw_high at ss_hot (code 2 set at 0 °C) and zt_high at ss_cold (code 0 set at 100 °C).
+     - serious
+     - The host steps the code within its window.
+     - No bench.

@@ -23,7 +23,9 @@ arcrx is one lane of a 10 Gb/s optical receiver front end for chip-to-chip optic
 | rmon | output | monitor of the die's rsil, 0.2553 V at tt; read with 10 MΩ or more of input impedance |
 | vdd, vss | supply | 1.08 V to 1.32 V, 0 °C to 100 °C |
 
-The host reads rmon after power-up, divides it by 0.2553 V and sets the code from the table in `arcrx/trim.py` (printed in the datasheet, section "Transimpedance trim"), and reads it again while the link is idle, stepping one code at a time with hysteresis. The code changes only while the lane's data may be dropped.
+The rsil bodies in the schematic netlists are on the kit's substrate net sub!, which a netlist that instantiates arcrx must declare global and tie to vss.
+
+The host reads rmon after power-up, divides it by 0.2553 V and sets the code from the table in `arcrx/trim.py` (printed in the datasheet, section "Transimpedance trim"). It reads rmon again as the die's temperature moves, and steps to the neighbouring code, one step at a time, before the reading leaves the held code's window. zt_high and bw_high are met only for a code inside that window: a code kept while the die moves from one end of the temperature range to the other fails bw_high (code 2 set at 0 °C, at ss_hot) and zt_high (code 0 set at 100 °C, at ss_cold). The code changes only while the lane's data may be dropped, so a lane that cannot pause its data while the die's temperature moves does not hold these rows.
 
 ## Results
 
